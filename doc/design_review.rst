@@ -1,0 +1,176 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    Design review findings and their coverage
+.. ---------------------------------------------------------------------------
+
+==============================
+hoshake Design Review Findings
+==============================
+
+The plan of the hoshake library (hoshake Architecture) was worked through with concrete
+failing cases before design work began, and it was amended for every fault that could be
+shown. This table keeps each finding with its severity, the fix and the test or run that
+covers it.
+
+The geometry core and the cells hoshake_c2r_1 and hoshake_ac2p_1 are built, together with
+the template test, the central sign-off configuration and the stage-time table of the CI
+script. The characteriser and its Liberty files, the cells hoshake_mutex2_1,
+hoshake_hbctl_1, hoshake_dlym4_1 and hoshake_dlym8_1, the blocks, the supply sweep, the
+threshold bench and the energy study are not built yet. A finding whose test belongs to one
+of these parts is on the pending list (signoff/pending), and no release is cut while that
+list holds a row.
+
+----------------------------------------------------
+1  Findings of the Design Review of the Architecture
+----------------------------------------------------
+
+The findings of the Design Review of the Architecture are listed below, one row each.
+
++-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
+| id  | severity | failing case                             | fix in the plan                          | covered by                         |
++=====+==========+==========================================+==========================================+====================================+
+| R1  | high     | First token into an empty FIFO at        | Each path is timed from its own launch.  | Unit cases of the margin report    |
+|     |          | tt 1.2 V. Every latch is transparent, so | The data start at the later of the       | (transparent launch, stalled       |
+|     |          | the data run ahead of the requests (the  | sending latch's last D crossing and its  | launch, missing crossing, zero     |
+|     |          | D of stage 3 settles 0.40 ns after       | EN rising, and the request runs from the | datapath time) and the stalled     |
+|     |          | stage 1, while the RIN of stage 2        | sender's RIN to the receiving latch's EN | token of the supply sweep. These   |
+|     |          | follows the RIN of stage 1 by 0.44 ns or | falling. Capture slack is reported and   | belong to the FIFO-plus-arbiter    |
+|     |          | more). Timed from the sender's RIN, the  | must be positive. A missing crossing or  | block and the sweep, which are not |
+|     |          | datapath time is 0.06 ns or less, and a  | a datapath time of zero or less fails    | built yet, so the item is on the   |
+|     |          | healthy block reads +1070 % or -184 %.   | the point (hoshake Architecture,         | pending list.                      |
+|     |          |                                          | section 5.3).                            |                                    |
++-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
+| R2  | high     | A dlym8 of eight kit and2 stages takes   | Each dlym stage is a single fast static  | The schematic sweep, and the dlym8 |
+|     |          | 0.61 to 0.68 ns at tt 1.2 V against a    | inverting gate sized from the bundling   | [[fault]] entry against the worst  |
+|     |          | 0.30 ns latch datapath. Its path keeps   | budget (about 22 ps at tt 1.2 V). dlym8  | corner's margin row. These wait    |
+|     |          | 110 % margin or more, and still 97 %     | sits on every FIFO request path and      | for the dlym4 and dlym8 cells, the |
+|     |          | with one tap halved, so the tap fault    | dlym4 on the arbiter entry. A schematic  | FIFO-plus-arbiter block and the    |
+|     |          | cannot be caught. The catch bound is     | sweep before layout gives the            | supply sweep, so the item is on    |
+|     |          | 1.1 / (1 - f/16) - 1, with f the dlym8's | worst-point margin and the catch bound.  | the pending list.                  |
+|     |          | share of the request time, and not a     | If no static stage reaches the bound,    |                                    |
+|     |          | flat 17 %. A dlym8 in the spare row      | the fault stays a listed miss with those |                                    |
+|     |          | moves no margin at all.                  | figures and the design is left as it is  |                                    |
+|     |          |                                          | (hoshake Architecture, sections 2.5 and  |                                    |
+|     |          |                                          | 5.3).                                    |                                    |
++-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
+| R3  | high     | An NWell edge of about 1.6 um was read   | Well and implant edges are measured      | The template test                  |
+|     |          | from the bounding box of sg13g2_dlhq_1.  | within 0.55 um of each side (NWell 1.75  | (scripts/template_check.py with    |
+|     |          | A cell with NWell at 1.60 um reaching    | to 4.17 um, pSD 1.76 to 3.60 um). A dip  | tests/test_template.py), whose     |
+|     |          | 0.24 um past its side, placed beside     | is allowed only further inside the cell  | case with NWell at 1.60 um at a    |
+|     |          | sg13g2_inv_1, comes within 0.279 um of   | (hoshake Architecture, section 3).       | side must fail, and the abutment   |
+|     |          | that cell's NMOS Activ and breaks NW.d   |                                          | check of signoff on the central    |
+|     |          | (0.31 um). At their sides every kit cell |                                          | cells (signoff/central.toml).      |
+|     |          | has NWell from 1.75 um and pSD from      |                                          |                                    |
+|     |          | 1.76 um.                                 |                                          |                                    |
++-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
+| R4  | high     | Fault builds stopped before the check    | A fault's build remakes only what its    | Partly covered. The [[fault]]      |
+|     |          | meant to catch them. `signoff extract`   | patch touches (GDS and LEF, and the      | entry of signoff/central.toml that |
+|     |          | exits non-zero when layout and schematic | schematic for a fault in both views) and | swaps the ac2p plus and common     |
+|     |          | differ, so a build that characterises    | keeps the committed Liberty and Verilog. | inputs in the layout recipe        |
+|     |          | after a layout-only fault fails, and a   | The mutex bench always prints the losing | rebuilds only GDS and LEF and is   |
+|     |          | failed build is no catch. With the ac2p  | grant's peak during contention (at most  | caught by lvs. The mutex part      |
+|     |          | swap in both views the characteriser     | 10 % of the supply) and the winning      | waits for hoshake_mutex2_1 and its |
+|     |          | finds no falling Q and stops. A mutex    | grant's final level (at least 90 %), and | contention bench, and the ac2p     |
+|     |          | bench that reports only the resolution   | the mutex fault aims at that row         | swap in both views waits for the   |
+|     |          | time constant either does not move when  | (hoshake Architecture, section 6.3).     | characteriser, whose Verilog the   |
+|     |          | the filter is cut or fails to measure.   |                                          | logic check needs. Both are on the |
+|     |          |                                          |                                          | pending list.                      |
++-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
+| R5  | high     | The CI table came to 57 of 60 minutes on | The budget is kept in core-minutes. The  | The stage wall-time table with the |
+|     |          | 8 cores while leaving out the energy     | 49 points of an arc run in one ngspice   | core count that .ci/run prints.    |
+|     |          | study, the rebuild for the dlym8 fault,  | process, and sweep step and stop time    | The 2-core estimate (100 to        |
+|     |          | the FIFO block's decks and the 1.5 V     | scale with the point. The dlym8 fault    | 140 minutes, most of it the sweep) |
+|     |          | corners. On 2 cores the ngspice stages   | streams the block GDS again without      | stays open until the               |
+|     |          | alone take 88 to 120 minutes.            | routing and simulates only the worst     | characterisation and sweep stages  |
+|     |          |                                          | corner's row. The fast and 1.5 V corners | are measured, and is on the        |
+|     |          |                                          | wait until the first two are measured. A | pending list.                      |
+|     |          |                                          | run over 60 minutes is an unmet figure   |                                    |
+|     |          |                                          | on the pending list, met by faster runs  |                                    |
+|     |          |                                          | and never by dropping one. No time-out   |                                    |
+|     |          |                                          | is set for each stage, because the       |                                    |
+|     |          |                                          | project's limits are counts and not      |                                    |
+|     |          |                                          | seconds (hoshake Architecture,           |                                    |
+|     |          |                                          | section 7).                              |                                    |
++-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
+| R6  | medium   | Maximum-transconductance extrapolation   | Both definitions are fixed before the    | Unit tests of the threshold        |
+|     |          | and constant current at 100 nA x W/L     | run. Each is checked against numpy on    | extraction with cases just past    |
+|     |          | give 0.548 V and 0.453 V for             | the saved sweep within 2 mV, and both    | 2 mV and at the edges of the       |
+|     |          | sg13_lv_nmos at tt 25 C, 95 mV apart,    | are reported at every corner. 0.5 V      | 0.15 V window. These wait for the  |
+|     |          | and 91 to 97 mV apart at every corner.   | counts as near threshold when it lies    | threshold bench, which is not      |
+|     |          | An agreement limit of 50 mV fails on a   | within 0.15 V of both at tt 25 C, and    | built yet, so the item is on the   |
+|     |          | correct kit and could only be met by     | the corners where it lies below both are | pending list.                      |
+|     |          | tuning a criterion. At ss -40 C, 0.5 V   | stated (hoshake Architecture,            |                                    |
+|     |          | lies below both thresholds.              | section 5.4).                            |                                    |
++-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
+| R7  | medium   | The sweep ran sf and fs only at 25 C.    | The sweep corners are tt 25 C, ss        | The sweep's rows, one for each     |
+|     |          | With kit cells at 0.5 V the ratio of     | at 125 C and -40 C, ff -40 C, and sf and | corner. These wait for the         |
+|     |          | delay chain to latch path was 2.87 at    | fs at -40 C and 125 C (hoshake           | FIFO-plus-arbiter block and the    |
+|     |          | fs 25 C and 2.58 at fs -40 C, so a block | Architecture, section 5.4).              | supply sweep, so the item is on    |
+|     |          | sized to 12 % at fs 25 C keeps about 1 % |                                          | the pending list.                  |
+|     |          | at fs -40 C, a point that was never      |                                          |                                    |
+|     |          | simulated.                               |                                          |                                    |
++-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
+| R8  | medium   | A Liberty file for each cell with the    | Each file has its own library name       | signoff's liberty check. It waits  |
+|     |          | kit's header gives two files the library | (hoshake_c2r_1_typ_1p20V_25C) and keeps  | for the characteriser, which is    |
+|     |          | name sg13g2_stdcell_typ_1p20V_25C.       | the kit's units and thresholds (hoshake  | not built yet, so the item is on   |
+|     |          | OpenSTA warns "library already exists"   | Architecture, section 5.2).              | the pending list.                  |
+|     |          | (1140) on the second, the liberty check  |                                          |                                    |
+|     |          | allows no warning, and the block flow    |                                          |                                    |
+|     |          | reads the kit's library beside ours.     |                                          |                                    |
++-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
+
+------------------------
+2  Bundling Margin Cases
+------------------------
+
+A second review of the bundling method of hoshake Architecture, sections 5.3 and 5.4, gave
+the three cases below. Each fix is written into the hoshake Bundling Margin Method. The
+FIFO-plus-arbiter block is not built yet, so every case is on the pending list.
+
++-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
+| id  | severity | failing case                             | fix in the method                        | covered by                         |
++=====+==========+==========================================+==========================================+====================================+
+| B1  | high     | One hop with transparent latches and the | Each bit is timed from its own launch    | A unit case of the margin report   |
+|     |          | request rising at 0 ps. Bit 7 crosses    | (the later of its D crossing at the      | with these figures, given with the |
+|     |          | the sending D at 0 ps and needs 210 ps   | sending latch and that latch's EN        | two bits in both orders, which     |
+|     |          | to reach the receiving D. Bit 0 crosses  | rising) to its arrival at the receiving  | must read 6.5 % and fail. The      |
+|     |          | at 20 ps and needs 190 ps, so both       | D plus setup. The datapath time is the   | margin report belongs to the       |
+|     |          | arrive at 210 ps. The last arrival less  | longest of these over the bits, and the  | FIFO-plus-arbiter block, which is  |
+|     |          | the last D crossing is 190 ps, or 290 ps | capture slack uses each bit's own        | not built yet, so the case is on   |
+|     |          | with 100 ps setup, and a 330 ps request  | arrival (hoshake Bundling Margin Method, | the pending list.                  |
+|     |          | time reads 13.8 % and passes. The        | section 2).                              |                                    |
+|     |          | critical path is bit 7 at 310 ps, and    |                                          |                                    |
+|     |          | the true margin is 6.5 %. The capture    |                                          |                                    |
+|     |          | slack is still +20 ps, so it does not    |                                          |                                    |
+|     |          | show the fault.                          |                                          |                                    |
++-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
+| B2  | high     | The first FIFO stage has no sending      | The entry hop is a fourth margin row at  | The entry row of the margin report |
+|     |          | latch and no sender RIN, because its     | every corner and supply point. It is     | at every corner and supply point,  |
+|     |          | data and request come from the clients   | timed from the client request as it      | with a unit case in which the      |
+|     |          | through the arbiter. Only the three      | leaves the arbiter (the mutex2 grant),   | entry row is missing and must      |
+|     |          | inter-stage hops were measured, and      | or from the client data where they cross | fail. It waits for                 |
+|     |          | dlym4 had no budget. By the plan's       | later, through the data select to the    | hoshake_mutex2_1, hoshake_hbctl_1, |
+|     |          | figures dlym4 (4 x 22 ps) and hbctl RIN  | first latch's D plus setup and to that   | hoshake_dlym4_1 and the            |
+|     |          | to EN falling (90 ps) come to about      | latch's EN falling. dlym4 is sized from  | FIFO-plus-arbiter block, so the    |
+|     |          | 0.18 ns. A client data select that       | this row (hoshake Bundling Margin        | case is on the pending list.       |
+|     |          | switches as the input of dlym4 rises     | Method, section 3).                      |                                    |
+|     |          | costs one 80 ps kit gate and 0.10 ns of  |                                          |                                    |
+|     |          | setup, also 0.18 ns. The margin is about |                                          |                                    |
+|     |          | zero where 10 % is required.             |                                          |                                    |
++-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
+| B3  | medium   | Tokens 0x00, 0xFF, 0x55, 0xAA with the   | The data input is held at 0x00 during    | The stimulus of the supply sweep,  |
+|     |          | receiver stalled on the third. Bits 0,   | reset, and the tokens are 0xFF, 0x00,    | with a test that every bit rises   |
+|     |          | 2, 4 and 6 fall only in the fourth       | 0x55, 0xAA with the receiver stalled on  | and falls on every hop before the  |
+|     |          | token, whose request time on hops 2 to 3 | the third. Every bit then rises and      | stalled token. The sweep is not    |
+|     |          | and 3 to 4 holds the whole stall. A slow | falls on every hop before the stall, at  | built yet, so the case is on the   |
+|     |          | falling path with a true margin of 7 %   | no extra simulation time (hoshake        | pending list.                      |
+|     |          | does not show on those hops.             | Bundling Margin Method, section 4).      |                                    |
++-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
+
+----------------
+3  Later Changes
+----------------
+
+Every later change to the architecture gets the same review before design work on it
+starts, and its findings are added here under new ids with the same columns. A finding with
+no fix keeps its row with the reason. When a pending part lands, its rows name the test or
+run that now covers them, and the matching rows leave the pending list.
