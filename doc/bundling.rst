@@ -8,7 +8,8 @@ hoshake Bundling Margin Method
 
 The FIFO-plus-arbiter block, its margin report and its supply sweep are not built yet. This
 method is the rule that they must follow. It restates hoshake Architecture, sections 5.3
-and 5.4, and amends them with the three cases of hoshake Design Review Findings, section 2.
+and 5.4, and amends them with the cases of hoshake Design Review Findings, sections 2
+and 3.
 
 -----------------
 1  Block and Hops
@@ -47,7 +48,8 @@ Each bit is timed from its own launch, which is the later of its D crossing at t
 latch and that latch's EN rising. Its datapath time runs from the launch to its crossing at
 the receiving latch's D, plus the receiving latch's setup time. The setup time comes from
 the project's setup bench at the same corner and supply, because the kit's Liberty has no
-0.5 V corner. The datapath time of the hop is the longest of these over the bits that
+0.5 V corner. The bench measures the rising and the falling D edge apart, at the D and EN
+slews seen in the block, and each bit uses the setup of its own edge. The datapath time of the hop is the longest of these over the bits that
 switch in the token.
 
 The request time runs from the sender's RIN rising to the receiving latch's EN falling, so
@@ -108,6 +110,13 @@ The budget below, from the plan's figures, shows the entry path before this row 
 A data select that switches as the input of dlym4 rises leaves about zero margin where
 10 % is required. dlym4 is therefore sized from this row.
 
+The data select follows the four-phase grant, which falls between every two tokens, so the
+first latch's D returns to the select's idle value between tokens. The block's netlist
+states that idle value. The edges that the entry row expects at the first latch's D run
+from the idle value to the token's value, and only those edges are timed and captured
+there. A bit whose token value equals the idle value has no edge on the entry hop and is
+not a missing crossing.
+
 ----------------------------
 4  Stimulus and Supply Sweep
 ----------------------------
@@ -151,8 +160,13 @@ receiver stalled on the third.
 | 4     | 0xAA  | 1, 3, 5, 7 | 0, 2, 4, 6 | waits behind the stall                 |
 +-------+-------+------------+------------+----------------------------------------+
 
-Every bit rises and falls on every hop in the first two tokens, before the stall, and both
-the transparent and the stalled launch occur. The earlier order of hoshake Architecture,
+The client raises its next request only after the second stage's AIN falls, so its pacing
+follows events and not a fixed time. A row is marked as waited where either controller of
+the hop fired on AOUT falling rather than on RIN rising, because its request time then
+holds a wait on a later stage. For every hop, bit and edge direction at least one row must
+be unwaited, or the point fails. The order is meant to give every bit a rising and a
+falling edge on every hop before the stall, but that is taken from the marked rows and not
+assumed. The earlier order of hoshake Architecture,
 section 5.4 (0x00, 0xFF, 0x55, 0xAA) left bits 0, 2, 4 and 6 to fall only in the fourth
 token. On hops 2 to 3 and 3 to 4 that token's request time holds the whole stall, so a
 slow falling path with a true margin of 7 % could not show. The order above costs no extra
@@ -210,4 +224,6 @@ failing figure. Each kind of figure is compared once with a second method, as li
 The margin report has unit cases: the example of section 2 with its bits in both orders,
 margins just above and just below 10 %, capture slack just above and just below zero, a
 datapath time of zero, a missing crossing, a missing entry row, and a missing or garbled
-waveform file. Every case but the two just inside a limit must fail.
+waveform file, an entry row whose select returns to its idle value between tokens, and a
+hop whose only falling edges lie in waited rows. Every case but the two just inside a limit
+and the idle-return case must fail.

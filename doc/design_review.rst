@@ -166,8 +166,65 @@ FIFO-plus-arbiter block is not built yet, so every case is on the pending list.
 |     |          | does not show on those hops.             | Bundling Margin Method, section 4).      |                                    |
 +-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
 
+---------------------------------------
+3  Review of the Bundling Margin Method
+---------------------------------------
+
+The amended method was reviewed against the Statement of Work with a kit-cell run at
+tt 1.2 V (sg13g2_mux2_1 as the data select in front of two sg13g2_dlhq_1 stages) and an
+event model of the four-stage FIFO on the plan's tt 1.2 V figures. The cases below came
+from that review and from working the method through while it was written. Each fix is
+written into the hoshake Bundling Margin Method, and each case stays on the pending list
+until the block and its report exist.
+
++-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
+| id  | severity | failing case                             | fix in the method                        | covered by                         |
++=====+==========+==========================================+==========================================+====================================+
+| B4  | high     | The data select follows the four-phase   | The block states the select's idle       | A unit case of the margin report   |
+|     |          | grant, so the first latch's D returns to | value. The entry row expects edges from  | with an idle-returning select,     |
+|     |          | an idle value between tokens. In the     | the idle value to the token's value and  | which must pass. Pending until the |
+|     |          | kit-cell run D1 rises at 0.311 ns and    | times only those (section 3).            | block exists.                      |
+|     |          | falls at 0.690 ns, before the second     |                                          |                                    |
+|     |          | grant at 0.815 ns, so token 2 (0x00)     |                                          |                                    |
+|     |          | has no falling crossing after its        |                                          |                                    |
+|     |          | launch. The missing-crossing rule then   |                                          |                                    |
+|     |          | fails a healthy block at every point, or |                                          |                                    |
+|     |          | the datapath reads -0.025 ns.            |                                          |                                    |
++-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
+| B5  | medium   | Token 2 waits at stage 1 until stage 2   | A row where a controller fired on AOUT   | A unit case of a hop whose only    |
+|     |          | empties, so its entry and hop 1 to 2     | falling is marked as waited. Every hop,  | falling edges lie in waited rows,  |
+|     |          | request times hold that wait (226 ps and | bit and edge direction needs one         | which must fail. Pending until the |
+|     |          | 384 ps against 178 ps and 336 ps         | unwaited row, and the client is paced by | block exists.                      |
+|     |          | unwaited, with a 50 ps client). A        | events (section 4).                      |                                    |
+|     |          | falling path with a true 7 % margin      |                                          |                                    |
+|     |          | reads 22 % on hop 1 to 2 and 36 % at the |                                          |                                    |
+|     |          | entry.                                   |                                          |                                    |
++-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
+| B6  | medium   | One setup time for each point. The kit's | The setup bench measures each D edge     | The setup bench against the kit's  |
+|     |          | Liberty gives dlhq_1 a setup of 0.103 ns | apart at the block's D and EN slews, and | Liberty at tt 1.2 V. Pending until |
+|     |          | for rising D and 0.046 ns for falling D  | each bit uses its own edge (section 2).  | the bench exists.                  |
+|     |          | at fast slews. Measured on a sharp       |                                          |                                    |
+|     |          | falling D, a rising bit with 0.20 ns to  |                                          |                                    |
+|     |          | arrival and a 0.31 ns request reads 24 % |                                          |                                    |
+|     |          | while its true margin is 3.3 %.          |                                          |                                    |
++-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
+| B7  | medium   | Neighbouring bits switch in opposite     | No fix yet. Tokens such as 0x0F, 0xF0,   | Listed as open on the pending      |
+|     |          | directions only in token 4, which sits   | 0x33 and 0xCC ahead of the stall would   | list.                              |
+|     |          | behind the stall on hops 2 to 3 and 3 to | trigger it at the cost of sweep time,    |                                    |
+|     |          | 4, and bits of the same parity never do. | and the choice waits for the extracted   |                                    |
+|     |          | If opposite switching adds 20 ps to a    | coupling between bits.                   |                                    |
+|     |          | 290 ps path, a true 6.5 % margin never   |                                          |                                    |
+|     |          | shows.                                   |                                          |                                    |
++-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
+| B8  | medium   | The exit hop has no margin row. Stage    | No fix yet. An exit row needs a stated   | Listed as open on the pending      |
+|     |          | 4's Q can change up to 0.10 ns after its | client, such as a dlhq_1 stage with an   | list.                              |
+|     |          | EN falls, up to 0.12 ns after its ROUT   | hbctl, at the block's outputs.           |                                    |
+|     |          | rises, so a client can see the request   |                                          |                                    |
+|     |          | before the data.                         |                                          |                                    |
++-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
+
 ----------------
-3  Later Changes
+4  Later Changes
 ----------------
 
 Every later change to the architecture gets the same review before design work on it
