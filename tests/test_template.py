@@ -163,8 +163,10 @@ def test_built_cell_passes(template, path):
 @pytest.mark.parametrize("case", CASES, ids=[case.stem for case in CASES])
 def test_case(kit_dir, template, tmp_path, case):
     spec = json.loads(case.read_text())
-    target = mutate(kit_dir / f"{spec['base']}.gds", tmp_path / f"{case.stem}.gds",
-                    spec["edits"], template)
+    folder = ROOT / "build" / "gds" if spec["base"].startswith("hoshake_") else kit_dir
+    source = folder / f"{spec['base']}.gds"
+    assert source.exists(), f"{source} is not built; run make"
+    target = mutate(source, tmp_path / f"{case.stem}.gds", spec["edits"], template)
     problems = template_check.check_file(target, template)
     if spec["expect"] == "pass":
         assert problems == []
