@@ -170,9 +170,10 @@ FIFO-plus-arbiter block is not built yet, so every case is on the pending list.
 3  Review of the Bundling Margin Method
 ---------------------------------------
 
-The amended method was reviewed against the Statement of Work with a kit-cell run at
-tt 1.2 V (sg13g2_mux2_1 as the data select in front of two sg13g2_dlhq_1 stages) and an
-event model of the four-stage FIFO on the plan's tt 1.2 V figures. The cases below came
+A second review took the amended method against the Statement of Work. It worked its
+cases with a kit-cell run at tt 1.2 V (sg13g2_mux2_1 as the data select in front of two
+sg13g2_dlhq_1 stages) and an event model of the four-stage FIFO on the plan's tt 1.2 V
+figures. The cases below came
 from that review and from working the method through while it was written. Each fix is
 written into the hoshake Bundling Margin Method, and each case stays on the pending list
 until the block and its report exist.
