@@ -63,7 +63,7 @@ template:
 # Tests and sign-off
 # ===========================================================================
 
-test: layout
+test: setup layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
