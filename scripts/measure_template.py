@@ -209,6 +209,21 @@ def describe(region):
 # Per-cell measurement
 # ---------------------------------------------------------------------------
 
+def cell_texts(layout, cell, layer):
+    """(string, position) of every text on a layer, through the hierarchy."""
+    index = layout.find_layer(*layer)
+    if index is None:
+        return []
+    found = cell.begin_shapes_rec(index)
+    found.shape_flags = db.Shapes.STexts
+    result = []
+    for item in found.each():
+        offset = item.shape().text_pos
+        result.append((item.shape().text_string,
+                       item.trans().trans(db.Point(offset.x, offset.y))))
+    return result
+
+
 def measure_cell(layout, cell, layers, site, outline, grid, offset):
     def region(key):
         index = layout.find_layer(*layers[key])
@@ -217,17 +232,7 @@ def measure_cell(layout, cell, layers, site, outline, grid, offset):
         return db.Region(cell.begin_shapes_rec(index)).merged()
 
     def texts(key):
-        index = layout.find_layer(*layers[key])
-        if index is None:
-            return []
-        found = cell.begin_shapes_rec(index)
-        found.shape_flags = db.Shapes.STexts
-        result = []
-        for item in found.each():
-            offset = item.shape().text_pos
-            result.append((item.shape().text_string,
-                           item.trans().trans(db.Point(offset.x, offset.y))))
-        return result
+        return cell_texts(layout, cell, layers[key])
 
     boundary = region("prBoundary")
     width, height = boundary.bbox().width(), boundary.bbox().height()
@@ -341,6 +346,18 @@ def common(values):
     return value, count, others
 
 
+def summarise_overhang(target, values, name, side_word):
+    """Common overhang and its spread into target; one exception for each short side."""
+    target["overhang"], count, others = common(values)
+    target["overhang_sides"] = count
+    target["overhang_min"] = min(values.values())
+    target["overhang_max"] = max(values.values())
+    target["overhang_others"] = others
+    return [f"{name}: {cell} {side}{side_word} overhangs {found} nm, "
+            f"less than {target['overhang']} nm"
+            for (cell, side), found in sorted(others.items()) if found < target["overhang"]]
+
+
 def summarise(cells, site, grid, exceptions):
     names = sorted(cells)
     sides = [(name, side) for name in names for side in ("left", "right")]
@@ -377,20 +394,12 @@ def summarise(cells, site, grid, exceptions):
 
     # nwell
     nwell = {}
-    for field in ("bottom", "top", "overhang"):
+    for field in ("bottom", "top"):
         values = {key: cells[key[0]]["nwell_" + key[1]][field] for key in sides}
-        nwell[field], count, others = common(values)
-        if field == "overhang":
-            nwell["overhang_sides"] = count
-            nwell["overhang_min"] = min(values.values())
-            nwell["overhang_max"] = max(values.values())
-            nwell["overhang_others"] = others
-            for key, found in sorted(others.items()):
-                if found < nwell["overhang"]:
-                    exceptions.append(f"NWell: {key[0]} {key[1]} side overhangs {found} nm, "
-                                      f"less than {nwell['overhang']} nm")
-        else:
-            record(f"NWell {field}", others, " nm")
+        nwell[field], _, others = common(values)
+        record(f"NWell {field}", others, " nm")
+    values = {key: cells[key[0]]["nwell_" + key[1]]["overhang"] for key in sides}
+    exceptions += summarise_overhang(nwell, values, "NWell", " side")
     lowest = min(names, key=lambda name: (cells[name]["nwell_lowest"], name))
     nwell["lowest"] = {"cell": lowest, "bottom": cells[lowest]["nwell_lowest"]}
     for key in sides:
@@ -413,15 +422,7 @@ def summarise(cells, site, grid, exceptions):
             if not entry["rectangle"]:
                 exceptions.append(f"pSD: {key[0]} {key[1]} side {label} is not one "
                                   f"rectangle in the side window {entry['shape']}")
-    psd["overhang"], count, others = common(overhangs)
-    psd["overhang_sides"] = count
-    psd["overhang_min"] = min(overhangs.values())
-    psd["overhang_max"] = max(overhangs.values())
-    psd["overhang_others"] = others
-    for key, found in sorted(others.items()):
-        if found < psd["overhang"]:
-            exceptions.append(f"pSD: {key[0]} {key[1]} overhangs {found} nm, "
-                              f"less than {psd['overhang']} nm")
+    exceptions += summarise_overhang(psd, overhangs, "pSD", "")
 
     # ties
     ties = {}

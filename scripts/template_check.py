@@ -12,6 +12,8 @@ from pathlib import Path
 import gdstk
 import klayout.db as db
 
+from measure_template import cell_texts
+
 ROOT = Path(__file__).resolve().parent.parent
 FAR = 1000000
 
@@ -110,17 +112,7 @@ class KlayoutReader:
         return rings((db.Region(db.Box(*box)) - self.region(layer)).merged(True, 0))
 
     def texts(self, layer):
-        index = self.layout.find_layer(*layer)
-        if index is None:
-            return []
-        found = self.top.begin_shapes_rec(index)
-        found.shape_flags = db.Shapes.STexts
-        result = []
-        for item in found.each():
-            offset = item.shape().text_pos
-            result.append((item.shape().text_string,
-                           item.trans().trans(db.Point(offset.x, offset.y))))
-        return result
+        return cell_texts(self.layout, self.top, layer)
 
 
 def rings(region):
