@@ -35,18 +35,19 @@ $(GEN): geometry/CMakeLists.txt $(wildcard geometry/src/*.cpp geometry/src/*.hpp
 	cmake -S geometry -B $(BUILD)/geometry -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(BUILD)/geometry -j
 
-layout: $(GDS) $(LEF)
+layout: $(GDS) $(LEF) $(DEVICES)
+
+generate = $(GEN) --recipe cells/$(1)/$(1).recipe --template $(TEMPLATE) \
+  --gds $(BUILD)/gds/$(1).gds --lef $(BUILD)/lef/$(1).lef --devices $(BUILD)/devices/$(1).txt
 
 .SECONDEXPANSION:
 $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef $(BUILD)/devices/%.txt: cells/$$*/$$*.recipe $(TEMPLATE) $(GEN)
-	$(GEN) --recipe $< --template $(TEMPLATE) \
-	  --gds $(BUILD)/gds/$*.gds --lef $(BUILD)/lef/$*.lef --devices $(BUILD)/devices/$*.txt
+	$(call generate,$*)
 
 # One cell's views from an existing generator, as a fault's build remakes them
 CELL ?= hoshake_ac2p_1
 cell-views:
-	$(GEN) --recipe cells/$(CELL)/$(CELL).recipe --template $(TEMPLATE) \
-	  --gds $(BUILD)/gds/$(CELL).gds --lef $(BUILD)/lef/$(CELL).lef --devices $(BUILD)/devices/$(CELL).txt
+	$(call generate,$(CELL))
 
 # Committed abstracts are refreshed from the build, and [[rebuilt]] holds them equal.
 lef-update: $(LEF)

@@ -6,7 +6,7 @@ set -e
 
 # Debian packages
 missing=""
-for package in cmake g++ make nlohmann-json3-dev; do
+for package in cmake g++ make patch nlohmann-json3-dev; do
   dpkg -s "$package" > /dev/null 2>&1 || missing="$missing $package"
 done
 if [ -n "$missing" ]; then
