@@ -10,13 +10,21 @@ BUILD    := build
 GEN      := $(BUILD)/geometry/hoshake-gen
 TEMPLATE := cells/template.json
 
+CORNERS  := typ_1p20V_25C slow_1p08V_125C
+TYPICAL  := typ_1p20V_25C
+
 GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF      := $(CELLS:%=$(BUILD)/lef/%.lef)
 DEVICES  := $(CELLS:%=$(BUILD)/devices/%.txt)
+NETLISTS := $(CELLS:%=$(BUILD)/extracted/%.spice)
+LIBERTY  := $(foreach corner,$(CORNERS),$(CELLS:%=$(BUILD)/lib/$(corner)/%.lib))
+MODELS   := $(foreach cell,$(CELLS),$(BUILD)/cells/$(cell)/$(cell).v)
+SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 
-.PHONY: all setup geometry layout cell-views lef-update template test signoff clean
+.PHONY: all setup geometry layout cell-views lef-update liberty liberty-update verilog \
+        template test signoff clean
 
-all: setup layout
+all: setup layout liberty
 
 # ===========================================================================
 # Set-up
@@ -52,6 +60,33 @@ cell-views:
 # Committed abstracts are refreshed from the build, and [[rebuilt]] holds them equal.
 lef-update: $(LEF)
 	cp $(LEF) lef/
+
+# ===========================================================================
+# Extraction, characterisation and Verilog models
+# ===========================================================================
+
+$(NETLISTS) &: $(GDS) $(SCHEMATICS) signoff/central.toml
+	signoff extract signoff/central.toml --out $(BUILD)/signoff/extract
+
+liberty: $(LIBERTY) $(MODELS)
+
+$(LIBERTY) &: $(NETLISTS) $(wildcard char/*.py char/cells/*.toml) signoff/central.limits.toml
+	$(PYTHON) -m char.characterise $(CELLS) --extracted $(BUILD)/extracted --out $(BUILD)/lib
+
+model = $(PYTHON) -m char.verilog --liberty $(1)/$(TYPICAL)/$(2).lib \
+  --schematic cells/$(2)/$(2).spice --out $(3)
+
+$(BUILD)/cells/%.v: $(LIBERTY) char/verilog.py char/liberty.py
+	$(call model,$(BUILD)/lib,$(notdir $*),$@)
+
+# Committed Liberty and models are refreshed from the build, and [[rebuilt]]
+# holds them equal.
+liberty-update: liberty
+	for corner in $(CORNERS); do mkdir -p lib/$$corner && cp $(BUILD)/lib/$$corner/*.lib lib/$$corner/; done
+	$(MAKE) verilog
+
+verilog:
+	$(foreach cell,$(CELLS),$(call model,lib,$(cell),cells/$(cell)/$(cell).v) &&) true
 
 # ===========================================================================
 # Template from the kit cells

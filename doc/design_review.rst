@@ -11,13 +11,13 @@ failing cases before design work began, and it was amended for every fault that 
 shown. This table keeps each finding with its severity, the fix and the test or run that
 covers it.
 
-The geometry core and the cells hoshake_c2r_1 and hoshake_ac2p_1 are built, together with
-the template test, the central sign-off configuration and the stage-time table of the CI
-script. The characteriser and its Liberty files, the cells hoshake_mutex2_1,
-hoshake_hbctl_1, hoshake_dlym4_1 and hoshake_dlym8_1, the blocks, the supply sweep, the
-threshold bench and the energy study are not built yet. A finding whose test belongs to one
-of these parts is on the pending list (signoff/pending), and no release is cut while that
-list holds a row.
+The geometry core, the cells hoshake_c2r_1 and hoshake_ac2p_1 with their comparison
+benches, the characteriser with the Liberty files and Verilog models of both cells, the
+template test, the central sign-off configuration and the stage-time table of the CI script
+are built. The cells hoshake_mutex2_1, hoshake_hbctl_1, hoshake_dlym4_1 and
+hoshake_dlym8_1, the blocks, the supply sweep, the threshold bench and the energy study
+are not built yet. A finding whose test belongs to one of these parts is on the pending
+list (signoff/pending), and no release is cut while that list holds a row.
 
 ----------------------------------------------------
 1  Findings of the Design Review of the Architecture
@@ -62,27 +62,26 @@ The findings of the Design Review of the Architecture are listed below, one row 
 |     |          | has NWell from 1.75 um and pSD from      |                                          |                                    |
 |     |          | 1.76 um.                                 |                                          |                                    |
 +-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
-| R4  | high     | Fault builds stopped before the check    | A fault's build remakes only what its    | Partly covered. The [[fault]]      |
-|     |          | meant to catch them. `signoff extract`   | patch touches (GDS and LEF, and the      | entry of signoff/central.toml that |
-|     |          | exits non-zero when layout and schematic | schematic for a fault in both views) and | swaps the ac2p plus and common     |
-|     |          | differ, so a build that characterises    | keeps the committed Liberty and Verilog. | inputs in the layout recipe        |
-|     |          | after a layout-only fault fails, and a   | The mutex bench always prints the losing | rebuilds only GDS and LEF and is   |
-|     |          | failed build is no catch. With the ac2p  | grant's peak during contention (at most  | caught by lvs. The mutex part      |
-|     |          | swap in both views the characteriser     | 10 % of the supply) and the winning      | waits for hoshake_mutex2_1 and its |
-|     |          | finds no falling Q and stops. A mutex    | grant's final level (at least 90 %), and | contention bench, and the ac2p     |
-|     |          | bench that reports only the resolution   | the mutex fault aims at that row         | swap in both views waits for the   |
-|     |          | time constant either does not move when  | (hoshake Architecture, section 6.3).     | characteriser, whose Verilog the   |
-|     |          | the filter is cut or fails to measure.   |                                          | logic check needs. Both are on the |
-|     |          |                                          |                                          | pending list.                      |
+| R4  | high     | Fault builds stopped before the check    | A fault's build remakes only what its    | Partly covered. Both ac2p          |
+|     |          | meant to catch them. `signoff extract`   | patch touches (GDS and LEF, and the      | [[fault]] entries of               |
+|     |          | exits non-zero when layout and schematic | schematic for a fault in both views) and | signoff/central.toml rebuild only  |
+|     |          | differ, so a build that characterises    | keeps the committed Liberty and Verilog. | GDS and LEF and keep the committed |
+|     |          | after a layout-only fault fails, and a   | The mutex bench always prints the losing | Liberty and Verilog. The swap in   |
+|     |          | failed build is no catch. With the ac2p  | grant's peak during contention (at most  | the layout recipe is caught by     |
+|     |          | swap in both views the characteriser     | 10 % of the supply) and the winning      | lvs, the swap in both views by     |
+|     |          | finds no falling Q and stops. A mutex    | grant's final level (at least 90 %), and | logic. The mutex part waits for    |
+|     |          | bench that reports only the resolution   | the mutex fault aims at that row         | hoshake_mutex2_1 and its           |
+|     |          | time constant either does not move when  | (hoshake Architecture, section 6.3).     | contention bench, and is on the    |
+|     |          | the filter is cut or fails to measure.   |                                          | pending list.                      |
 +-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
-| R5  | high     | The CI table came to 57 of 60 minutes on | The budget is kept in core-minutes. The  | The stage wall-time table with the |
-|     |          | 8 cores while leaving out the energy     | 49 points of an arc run in one ngspice   | core count that .ci/run prints.    |
-|     |          | study, the rebuild for the dlym8 fault,  | process, and sweep step and stop time    | The 2-core estimate (100 to        |
-|     |          | the FIFO block's decks and the 1.5 V     | scale with the point. The dlym8 fault    | 140 minutes, most of it the sweep) |
-|     |          | corners. On 2 cores the ngspice stages   | streams the block GDS again without      | stays open until the               |
-|     |          | alone take 88 to 120 minutes.            | routing and simulates only the worst     | characterisation and sweep stages  |
-|     |          |                                          | corner's row. The fast and 1.5 V corners | are measured, and is on the        |
-|     |          |                                          | wait until the first two are measured. A | pending list.                      |
+| R5  | high     | The CI table came to 57 of 60 minutes on | The budget is kept in core-minutes. The  | The 49 points of an arc run in one |
+|     |          | 8 cores while leaving out the energy     | 49 points of an arc run in one ngspice   | ngspice process (char/deck.py),    |
+|     |          | study, the rebuild for the dlym8 fault,  | process, and sweep step and stop time    | and .ci/run prints the wall time   |
+|     |          | the FIFO block's decks and the 1.5 V     | scale with the point. The dlym8 fault    | of every stage, the                |
+|     |          | corners. On 2 cores the ngspice stages   | streams the block GDS again without      | characterisation included, with    |
+|     |          | alone take 88 to 120 minutes.            | routing and simulates only the worst     | the core count. The 2-core time of |
+|     |          |                                          | corner's row. The fast and 1.5 V corners | the sweep waits for the sweep,     |
+|     |          |                                          | wait until the first two are measured. A | which is on the pending list.      |
 |     |          |                                          | run over 60 minutes is an unmet figure   |                                    |
 |     |          |                                          | on the pending list, met by faster runs  |                                    |
 |     |          |                                          | and never by dropping one. No time-out   |                                    |
@@ -109,11 +108,11 @@ The findings of the Design Review of the Architecture are listed below, one row 
 |     |          | at fs -40 C, a point that was never      |                                          |                                    |
 |     |          | simulated.                               |                                          |                                    |
 +-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
-| R8  | medium   | A Liberty file for each cell with the    | Each file has its own library name       | signoff's liberty check. It waits  |
-|     |          | kit's header gives two files the library | (hoshake_c2r_1_typ_1p20V_25C) and keeps  | for the characteriser, which is    |
-|     |          | name sg13g2_stdcell_typ_1p20V_25C.       | the kit's units and thresholds (hoshake  | not built yet, so the item is on   |
-|     |          | OpenSTA warns "library already exists"   | Architecture, section 5.2).              | the pending list.                  |
-|     |          | (1140) on the second, the liberty check  |                                          |                                    |
+| R8  | medium   | A Liberty file for each cell with the    | Each file has its own library name       | signoff's liberty check on         |
+|     |          | kit's header gives two files the library | (hoshake_c2r_1_typ_1p20V_25C) and keeps  | lib/typ_1p20V_25C and              |
+|     |          | name sg13g2_stdcell_typ_1p20V_25C.       | the kit's units and thresholds (hoshake  | lib/slow_1p08V_125C, where each    |
+|     |          | OpenSTA warns "library already exists"   | Architecture, section 5.2).              | file has its own library name      |
+|     |          | (1140) on the second, the liberty check  |                                          | (hoshake_c2r_1_typ_1p20V_25C).     |
 |     |          | allows no warning, and the block flow    |                                          |                                    |
 |     |          | reads the kit's library beside ours.     |                                          |                                    |
 +-----+----------+------------------------------------------+------------------------------------------+------------------------------------+

@@ -6,13 +6,15 @@ import argparse
 import collections
 import heapq
 import itertools
-import math
 import os
 import re
 import sys
 from pathlib import Path
 
-import numpy as np
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from char.liberty import (LibertyError, evaluate, numbers,  # noqa: E402
+                          parse, read_table)
 
 KIT     = "ihp-sg13g2"
 LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -22,8 +24,6 @@ CLOAD_PF = 0.0234
 RAMP_NS  = 0.0966
 BENCH_TIMING = Path(__file__).resolve().parents[1] / "benches" / "kit_inverter.inc"
 
-SLEW_AXES = ("input_net_transition", "input_transition_time")
-LOAD_AXES = ("total_output_net_capacitance",)
 HEADER = {
     "time_unit":                     "1ns",
     "input_threshold_pct_rise":      "50",
@@ -51,249 +51,6 @@ ENERGY_HEADER = {
 }
 FJ_PER_PJ    = 1e3
 FJ_PER_PW_NS = 1e-6
-
-TOKEN = re.compile(r'(?P<space>(?:\s|\\\r?\n)+)|"(?P<string>[^"]*)"|(?P<punct>[(){};:,])'
-                   r'|(?P<word>[^\s(){};:,"\\]+)|(?P<other>.)', re.DOTALL)
-
-
-class LibertyError(Exception):
-    pass
-
-
-# ---------------------------------------------------------------------------
-# Liberty text
-# ---------------------------------------------------------------------------
-
-Token = collections.namedtuple("Token", "kind text line")
-
-
-class Group:
-    def __init__(self, kind, args, line):
-        self.kind, self.args, self.line = kind, args, line
-        self.attributes = {}
-        self.complex = {}
-        self.groups = []
-
-    def children(self, kind):
-        return [group for group in self.groups if group.kind == kind]
-
-
-def tokenize(text, origin):
-    def blank(match):
-        return "\n" * match.group().count("\n")
-
-    text = re.sub(r"/\*.*?\*/", blank, text, flags=re.DOTALL)
-    tokens, line = [], 1
-    for match in TOKEN.finditer(text):
-        kind = match.lastgroup
-        if kind == "other":
-            raise LibertyError(f"{origin}:{line}: unexpected '{match.group()}'")
-        if kind != "space":
-            tokens.append(Token(kind, match.group(kind), line))
-        line += match.group().count("\n")
-    return tokens
-
-
-def parse(text, origin):
-    tokens = tokenize(text, origin)
-    position = 0
-
-    def peek():
-        return tokens[position].text if position < len(tokens) else None
-
-    def take(expected=None):
-        nonlocal position
-        if position >= len(tokens):
-            raise LibertyError(f"{origin}: the file ends inside a statement")
-        token = tokens[position]
-        if expected and token.text != expected:
-            raise LibertyError(f"{origin}:{token.line}: '{expected}' expected, "
-                               f"found '{token.text}'")
-        position += 1
-        return token
-
-    def value():
-        token = take()
-        if token.kind not in ("word", "string"):
-            raise LibertyError(f"{origin}:{token.line}: value expected, found '{token.text}'")
-        return token.text
-
-    def body(group):
-        while peek() not in ("}", None):
-            name = take()
-            if name.kind != "word":
-                raise LibertyError(f"{origin}:{name.line}: statement expected, found '{name.text}'")
-            mark = take()
-            if mark.text == ":":
-                group.attributes[name.text] = value()
-                take(";")
-                continue
-            if mark.text != "(":
-                raise LibertyError(f"{origin}:{mark.line}: ':' or '(' expected after {name.text}")
-            args = []
-            while peek() != ")":
-                args.append(value())
-                if peek() == ",":
-                    take()
-            take(")")
-            if peek() == "{":
-                take()
-                child = Group(name.text, args, name.line)
-                body(child)
-                take("}")
-                group.groups.append(child)
-            else:
-                take(";")
-                group.complex[name.text] = args
-
-    root = Group("file", [], 0)
-    body(root)
-    if position != len(tokens):
-        raise LibertyError(f"{origin}:{tokens[position].line}: unmatched '}}'")
-    return root
-
-
-# ---------------------------------------------------------------------------
-# Tables and timing arcs
-# ---------------------------------------------------------------------------
-
-def numbers(texts, what):
-    try:
-        values = [float(word) for text in texts for word in text.replace(",", " ").split()]
-    except ValueError:
-        raise LibertyError(f"{what} holds text that is not a number: {' '.join(texts)}")
-    if not all(math.isfinite(number) for number in values):
-        raise LibertyError(f"{what} holds a value that is not finite")
-    return values
-
-
-def segment(axis, point, what):
-    if not axis[0] <= point <= axis[-1]:
-        raise LibertyError(f"{what} {point:g} is outside the table, {axis[0]:g} to {axis[-1]:g}")
-    index = min(int(np.searchsorted(axis, point, side="right")) - 1, len(axis) - 2)
-    return index, (point - axis[index]) / (axis[index + 1] - axis[index])
-
-
-class Table:
-    def __init__(self, slews, loads, values, what):
-        self.what = what
-        self.slews = np.array(slews)
-        self.loads = None if loads is None else np.array(loads)
-        axes = [(self.slews, "index_1")] + ([] if loads is None else [(self.loads, "index_2")])
-        for axis, name in axes:
-            if len(axis) < 2 or np.any(np.diff(axis) <= 0):
-                raise LibertyError(f"{what}: {name} is not an increasing list of two or more")
-        shape = (len(slews),) if loads is None else (len(slews), len(loads))
-        if len(values) != math.prod(shape):
-            raise LibertyError(f"{what}: {len(values)} values for a "
-                               f"{' x '.join(str(size) for size in shape)} table")
-        self.values = np.array(values).reshape(shape)
-
-    def at(self, slew, load=None):
-        """Bilinear within the grid, in ns and pF; linear in slew for a table of one index."""
-        i, t = segment(self.slews, slew, f"{self.what}: input slew")
-        if self.loads is None:
-            return float((1 - t) * self.values[i] + t * self.values[i + 1])
-        j, u = segment(self.loads, load, f"{self.what}: load")
-        corners = self.values[i:i + 2, j:j + 2]
-        return float((1 - t) * (1 - u) * corners[0, 0] + t * (1 - u) * corners[1, 0]
-                     + (1 - t) * u * corners[0, 1] + t * u * corners[1, 1])
-
-
-def read_table(group, templates, what, dimensions=2):
-    """Table indexed by input slew, and by load where dimensions is 2."""
-    template = templates.get(group.args[0] if group.args else "")
-    if template is None:
-        raise LibertyError(f"{what}: unknown table template {group.args}")
-    axes = (template.attributes.get("variable_1"), template.attributes.get("variable_2"))
-    wanted = LOAD_AXES if dimensions == 2 else (None,)
-    if axes[0] not in SLEW_AXES or axes[1] not in wanted:
-        raise LibertyError(f"{what}: template {group.args[0]} indexes {axes}, not slew"
-                           f"{' and load' if dimensions == 2 else ' alone'}")
-    indices = []
-    for name in ("index_1", "index_2")[:dimensions]:
-        source = group.complex.get(name) or template.complex.get(name)
-        if not source:
-            raise LibertyError(f"{what}: no {name}")
-        indices.append(numbers(source, f"{what} {name}"))
-    if "values" not in group.complex:
-        raise LibertyError(f"{what}: no values")
-    rows = [numbers([row], f"{what} values") for row in group.complex["values"]]
-    if dimensions == 1:
-        if len(rows) != 1 or len(rows[0]) != len(indices[0]):
-            raise LibertyError(f"{what}: values of {[len(row) for row in rows]} for "
-                               f"{len(indices[0])} slews")
-        return Table(indices[0], None, rows[0], what)
-    if len(rows) != len(indices[0]) or any(len(row) != len(indices[1]) for row in rows):
-        raise LibertyError(f"{what}: values of {[len(row) for row in rows]} for "
-                           f"{len(indices[0])} slews by {len(indices[1])} loads")
-    return Table(*indices, [value for row in rows for value in row], what)
-
-
-# ---------------------------------------------------------------------------
-# Boolean functions and when conditions
-# ---------------------------------------------------------------------------
-
-def evaluate(expression, levels, what):
-    """Liberty boolean expression with pins at the given 0/1 levels."""
-    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!'*&+|^()]|\S", expression)
-    position = 0
-
-    def peek():
-        return tokens[position] if position < len(tokens) else None
-
-    def take():
-        nonlocal position
-        position += 1
-        return tokens[position - 1] if position <= len(tokens) else None
-
-    def either():
-        result = both()
-        while peek() in ("+", "|"):
-            take()
-            result = both() | result
-        return result
-
-    def both():
-        result = exclusive()
-        while peek() in ("*", "&"):
-            take()
-            result = exclusive() & result
-        return result
-
-    def exclusive():
-        result = unary()
-        while peek() == "^":
-            take()
-            result ^= unary()
-        return result
-
-    def unary():
-        if peek() == "!":
-            take()
-            return 1 - unary()
-        token = take()
-        if token == "(":
-            result = either()
-            if take() != ")":
-                raise LibertyError(f"{what}: unbalanced parentheses in '{expression}'")
-        elif token in ("0", "1"):
-            result = int(token)
-        elif token and re.fullmatch(r"[A-Za-z_]\w*", token):
-            if token not in levels:
-                raise LibertyError(f"{what}: no level given for pin {token} of '{expression}'")
-            result = levels[token]
-        else:
-            raise LibertyError(f"{what}: cannot read '{expression}'")
-        while peek() == "'":
-            take()
-            result = 1 - result
-        return result
-
-    result = either()
-    if position != len(tokens):
-        raise LibertyError(f"{what}: cannot read '{expression}'")
-    return result
 
 
 # ---------------------------------------------------------------------------

@@ -20,3 +20,8 @@ PYTHON=${PYTHON:-python3}
 for module in gdstk pytest numpy klayout; do
   "$PYTHON" -c "import $module" 2> /dev/null || "$PYTHON" -m pip install -q "$module"
 done
+
+# Machine tools, which no package here provides in the version the kit needs
+for tool in ngspice iverilog signoff; do
+  command -v "$tool" > /dev/null || { echo "setup: $tool is not installed" >&2; exit 1; }
+done

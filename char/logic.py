@@ -1,0 +1,188 @@
+# ---------------------------------------------------------------------------
+# logic.py    Statetable states, paths and arcs of a cell
+# ---------------------------------------------------------------------------
+import collections
+import itertools
+import tomllib
+from pathlib import Path
+
+LEVEL = {"H": 1, "L": 0}
+
+
+class CellError(Exception):
+    pass
+
+
+Row = collections.namedtuple("Row", "inputs current next text")
+Arc = collections.namedtuple("Arc", "pin pin_edge output output_edge sides")
+Side = collections.namedtuple("Side", "vector state path")
+
+
+# ===========================================================================
+# Cell description
+# ===========================================================================
+
+class Cell:
+    def __init__(self, name, inputs, outputs, node, rows):
+        self.name, self.inputs, self.outputs, self.node = name, inputs, outputs, node
+        self.rows = [self.parse_row(text) for text in rows]
+        for pin, expression in outputs.items():
+            if expression != node:
+                raise CellError(f"{name}: output {pin} must follow the node {node}, "
+                                f"found '{expression}'")
+        if not self.rows:
+            raise CellError(f"{name}: the statetable has no rows")
+
+        # Every vector and state, so that a contradiction no path reaches is still refused
+        for vector in self.vectors():
+            for state in (0, 1):
+                self.next_state(vector, state)
+
+    def parse_row(self, text):
+        parts = [part.split() for part in text.split(":")]
+        if len(parts) != 3 or len(parts[1]) != 1 or len(parts[2]) != 1:
+            raise CellError(f"{self.name}: statetable row '{text}' is not 'inputs : current : next'")
+        inputs, (current,), (following,) = parts
+        if len(inputs) != len(self.inputs):
+            raise CellError(f"{self.name}: statetable row '{text}' has {len(inputs)} inputs, "
+                            f"the cell {len(self.inputs)}")
+        if any(symbol not in "HL-" for symbol in inputs) or current not in "HL-" \
+                or following not in ("H", "L", "N"):
+            raise CellError(f"{self.name}: statetable row '{text}' holds an unknown symbol")
+        return Row(tuple(inputs), current, following, text)
+
+    # -----------------------------------------------------------------------
+    # Next state and outputs
+    # -----------------------------------------------------------------------
+
+    def next_state(self, vector, state):
+        found = set()
+        for row in self.rows:
+            if all(symbol == "-" or LEVEL[symbol] == vector[pin]
+                   for symbol, pin in zip(row.inputs, self.inputs)) \
+                    and (row.current == "-" or LEVEL[row.current] == state):
+                found.add(state if row.next == "N" else LEVEL[row.next])
+        if len(found) != 1:
+            what = "no row" if not found else "rows that disagree"
+            raise CellError(f"{self.name}: {what} for {format_vector(vector)} with "
+                            f"{self.node}={state}")
+        return found.pop()
+
+    def settle(self, vector, state):
+        for _ in range(4):
+            following = self.next_state(vector, state)
+            if following == state:
+                return state
+            state = following
+        raise CellError(f"{self.name}: {format_vector(vector)} never settles")
+
+    def output(self, pin, vector, state):
+        return state
+
+    def vectors(self):
+        for levels in itertools.product((0, 1), repeat=len(self.inputs)):
+            yield dict(zip(self.inputs, levels))
+
+    # -----------------------------------------------------------------------
+    # Reachable stable states, each with its shortest path from power-up
+    # -----------------------------------------------------------------------
+
+    def start(self):
+        for vector in self.vectors():
+            if self.settle(vector, 0) == self.settle(vector, 1):
+                return vector, self.settle(vector, 0)
+        raise CellError(f"{self.name}: no input vector sets {self.node} from any state")
+
+    def stable(self):
+        vector, state = self.start()
+        first = (tuple(vector.values()), state)
+        paths = {first: [vector]}
+        queue = collections.deque([first])
+        while queue:
+            levels, state = queue.popleft()
+            vector = dict(zip(self.inputs, levels))
+            for pin in self.inputs:
+                moved = dict(vector, **{pin: 1 - vector[pin]})
+                reached = (tuple(moved.values()), self.settle(moved, state))
+                if reached not in paths:
+                    paths[reached] = paths[(levels, state)] + [moved]
+                    queue.append(reached)
+        return [(dict(zip(self.inputs, levels)), state, path)
+                for (levels, state), path in paths.items()]
+
+    def arcs(self):
+        groups = {}
+        for vector, state, path in self.stable():
+            for pin in self.inputs:
+                moved = dict(vector, **{pin: 1 - vector[pin]})
+                settled = self.settle(moved, state)
+                for output in self.outputs:
+                    after = self.output(output, moved, settled)
+                    if self.output(output, vector, state) != after:
+                        group = (pin, edge(moved[pin]), output, edge(after))
+                        groups.setdefault(group, []).append(Side(vector, state, path))
+        return [Arc(*group, sides) for group, sides in groups.items()]
+
+
+def edge(level):
+    return "rise" if level else "fall"
+
+
+def format_vector(vector):
+    return " ".join(f"{pin}={level}" for pin, level in vector.items())
+
+
+# ===========================================================================
+# when strings
+# ===========================================================================
+
+def when(pins, vectors):
+    """Smallest sum of products (Quine-McCluskey with a greedy cover) that holds
+    exactly on the given vectors of pins; empty where every vector is given."""
+    minterms = {tuple(vector[pin] for pin in pins) for vector in vectors}
+    if len(minterms) == 2 ** len(pins):
+        return ""
+
+    terms, primes = set(minterms), set()
+    while terms:
+        merged, used = set(), set()
+        for first, second in itertools.combinations(sorted(terms, key=str), 2):
+            differ = [i for i, (a, b) in enumerate(zip(first, second)) if a != b]
+            if len(differ) == 1 and None not in (first[differ[0]], second[differ[0]]):
+                merged.add(first[:differ[0]] + (None,) + first[differ[0] + 1:])
+                used.update((first, second))
+        primes |= terms - used
+        terms = merged
+
+    def covers(term, minterm):
+        return all(level is None or level == bit for level, bit in zip(term, minterm))
+
+    cover, left = [], set(minterms)
+    while left:
+        best = max(sorted(primes, key=str), key=lambda term: sum(covers(term, m) for m in left))
+        cover.append(best)
+        left = {m for m in left if not covers(best, m)}
+
+    products = []
+    for term in sorted(cover, key=lambda term: [2 if level is None else level for level in term]):
+        literals = [pin if level else "!" + pin for pin, level in zip(pins, term) if level is not None]
+        products.append("&".join(literals))
+    return " | ".join(products) if len(products) > 1 else products[0]
+
+
+# ===========================================================================
+# Loading
+# ===========================================================================
+
+def load(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CellError(f"{path}: {error}")
+    try:
+        table = data["statetable"]
+        return Cell(path.stem, list(data["inputs"]), dict(data["outputs"]),
+                    table["node"], list(table["rows"]))
+    except KeyError as error:
+        raise CellError(f"{path}: missing key {error}")

@@ -1,0 +1,140 @@
+.. ---------------------------------------------------------------------------
+.. characterisation.rst    Liberty and Verilog of the hoshake cells
+.. ---------------------------------------------------------------------------
+
+=============================
+hoshake Cell Characterisation
+=============================
+
+1  Method
+=========
+
+The characteriser (char/) simulates the netlist that `signoff extract` writes for each
+cell (build/extracted/CELL.spice) with the kit's sg13_lv models of the corner and the
+kit's .spiceinit, and writes one Liberty file for each cell and corner. Each file has its
+own library name (hoshake_c2r_1_typ_1p20V_25C), so OpenSTA reads several side by side
+with the kit's library, and it keeps the kit's units, thresholds and 7 x 7 index. The
+corners are those of the specification's limits file.
+
++-----------------+---------+--------+-------------+
+| corner          | process | supply | temperature |
++=================+=========+========+=============+
+| typ_1p20V_25C   | tt      | 1.20 V | 25 C        |
++-----------------+---------+--------+-------------+
+| slow_1p08V_125C | ss      | 1.08 V | 125 C       |
++-----------------+---------+--------+-------------+
+
+The units and thresholds of every file are listed below. They are those of
+sg13g2_stdcell.
+
++---------------------+---------------------------------------------------+
+| quantity            | value                                             |
++=====================+===================================================+
+| time                | 1 ns                                              |
++---------------------+---------------------------------------------------+
+| capacitance         | 1 pF                                              |
++---------------------+---------------------------------------------------+
+| energy              | 1 pJ (capacitance unit times voltage unit squared)|
++---------------------+---------------------------------------------------+
+| leakage             | 1 pW                                              |
++---------------------+---------------------------------------------------+
+| delay threshold     | 50 % of the supply, input and output              |
++---------------------+---------------------------------------------------+
+| transition          | 20 % to 80 % of the supply                        |
++---------------------+---------------------------------------------------+
+| input transition    | 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263,     |
+|                     | 2.5074 ns                                         |
++---------------------+---------------------------------------------------+
+| output load         | 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 pF |
++---------------------+---------------------------------------------------+
+
+Each cell's function is written by hand as a statetable in char/cells/CELL.toml, with
+one internal node (IQ) that the output follows. The same table goes into the Liberty file
+and, through char/verilog.py, into the cell's Verilog primitive.
+
+2  Arcs and Side States
+=======================
+
+From the statetable the characteriser finds every stable state that the cell can reach
+from power-up, by a breadth-first walk over single input changes from the first input
+vector that sets IQ whatever its old value (all inputs low for both cells). An arc is an
+input edge from a stable state that moves an output. Arcs of one input, input edge,
+output and output edge form one timing group. Its `when` is the smallest sum of
+products of the other inputs that holds exactly on the side states of the group, and its
+tables hold, at every point, the side state with the greatest delay, with that state's
+transition and energy. The timing groups of both cells are listed below.
+
++----------------+---------+-------------+------------------+-------------+
+| cell           | input   | Q edge      | when             | side states |
++================+=========+=============+==================+=============+
+| hoshake_c2r_1  | A       | rise        | B&RESET_B        | 1           |
+|                +---------+-------------+------------------+-------------+
+|                | A       | fall        | !B&RESET_B       | 1           |
+|                +---------+-------------+------------------+-------------+
+|                | B       | rise        | A&RESET_B        | 1           |
+|                +---------+-------------+------------------+-------------+
+|                | B       | fall        | !A&RESET_B       | 1           |
+|                +---------+-------------+------------------+-------------+
+|                | RESET_B | fall        | A | B            | 3           |
+|                +---------+-------------+------------------+-------------+
+|                | RESET_B | rise        | A&B              | 1           |
++----------------+---------+-------------+------------------+-------------+
+| hoshake_ac2p_1 | A       | rise        | P                | 1           |
+|                +---------+-------------+------------------+-------------+
+|                | A       | fall        | (none)           | 2           |
+|                +---------+-------------+------------------+-------------+
+|                | P       | rise        | A                | 1           |
++----------------+---------+-------------+------------------+-------------+
+
+Each side state runs as one ngspice process, which loops over the 49 points of the index
+with `alterparam` and writes each point's waveforms for the measurement in Python. The
+inputs are held at the side state and a nodeset on the output puts the latch in its held
+state, so a run starts at the stable state and needs no setup sequence. The measured
+input is a straight ramp, rail to rail in the index transition divided by 0.6. A run
+stops 0.3 ns plus 25 ns per pF of load after the ramp ends, and its largest time step is
+a fifth of a rough output transition (15 ps plus 2.5 ns per pF), between 2 ps and 20 ps.
+With these steps the delay, transition and energy of hoshake_c2r_1 (A rising, tt 1.2 V)
+lie within 0.6 % of a run with steps four times finer.
+
+A point fails, and with it the whole build, when the output or the input does not start
+at its rail, when an input or output crossing is missing from the run, when the output
+ends more than 2 % of the supply from its rail, and when ngspice exits with an error or
+prints a line that starts with "Error" or holds "failed". No point is left out or set to
+zero.
+
+3  Power, Capacitance and Leakage
+=================================
+
+The internal energy of an arc is the supply energy over the run, less the leakage drawn
+before the edge and less the charge that the supply put on the load (C V times the
+output's swing). It is written as rise_power or fall_power of the output, with the `when`
+of its timing group.
+
+Input edges that move no output are simulated from every stable state at the seven
+index transitions and 23.4 fF. Their mean supply energy is the input pin's passive
+internal power, and the charge that the input source delivers at 96.6 ps, over the supply,
+gives the rise and fall capacitance. The pin capacitance is the mean of the two.
+
+Leakage is the operating point of each stable state, with every source counted (the
+inputs' gate leakage included). Each state is a leakage_power group whose `when` names
+the inputs and Q, and cell_leakage_power is their mean.
+
+4  Verilog Models
+=================
+
+char/verilog.py writes cells/CELL/CELL.v from the typical Liberty. The statetable becomes
+a sequential user-defined primitive that covers every combination of 0, 1 and x, and the
+specify block gives one delay for each input, the greatest cell_rise and cell_fall of its
+timing groups at 96.6 ps and 23.4 fF. An input that only raises Q (P of hoshake_ac2p_1)
+has a single delay.
+
+5  Build
+========
+
+`make liberty` extracts the cells with `signoff extract`, characterises them into
+build/lib/CORNER/CELL.lib and writes the models to build/cells/. The pool has one process
+for each core that the run may use, and every run is single-threaded in its own folder
+(build/char/CORNER/CELL/ARC), so a rebuild gives the same files. `make liberty-update`
+copies the Liberty files into lib/ and writes the committed models from them. Two
+[[rebuilt]] entries of signoff/central.toml hold the committed files to the rebuilt ones.
+A fault's build remakes only GDS and LEF and keeps the committed Liberty and Verilog.

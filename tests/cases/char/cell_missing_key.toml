@@ -1,0 +1,12 @@
+# ---------------------------------------------------------------------------
+# cell_missing_key.toml    Cell with no outputs table
+# ---------------------------------------------------------------------------
+inputs = ["A", "P"]
+
+[statetable]
+node = "IQ"
+rows = [
+  "L - : - : L",
+  "H H : - : H",
+  "H L : - : N",
+]

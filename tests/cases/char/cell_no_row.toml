@@ -1,0 +1,12 @@
+# ---------------------------------------------------------------------------
+# cell_no_row.toml    Statetable with no row for A=1 P=0
+# ---------------------------------------------------------------------------
+inputs  = ["A", "P"]
+outputs = { Q = "IQ" }
+
+[statetable]
+node = "IQ"
+rows = [
+  "L - : - : L",
+  "H H : - : H",
+]

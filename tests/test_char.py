@@ -1,0 +1,515 @@
+# ---------------------------------------------------------------------------
+# test_char.py    Characteriser measurements, logic and Liberty output
+# ---------------------------------------------------------------------------
+import importlib.util
+import os
+import re
+import shutil
+import signal
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "char"
+sys.path.insert(0, str(ROOT))
+
+from char import characterise, liberty, logic, measure  # noqa: E402
+from char.measure import MeasureError  # noqa: E402
+
+specification = importlib.util.spec_from_file_location("compare", ROOT / "benches" / "compare.py")
+compare = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(compare)
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_LIB  = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+CONFIG   = "signoff/central.toml"
+POINT    = "typ_1p20V_25C"
+SLEW     = 0.0966
+LOAD     = 0.0234
+VDD      = 1.2
+NS       = 1e-9
+
+TOLERANCE = 0.05
+TIME_OUT  = 300
+FLIP      = {"rise": "fall", "fall": "rise"}
+
+
+# ===========================================================================
+# Waveform file
+# ===========================================================================
+
+@pytest.mark.parametrize("case", [
+    "wave_garbled.txt", "wave_short_row.txt", "wave_short_header.txt", "wave_nan.txt",
+    "wave_time_repeats.txt", "wave_header_only.txt", "wave_one_point.txt", "no_such_file.txt",
+])
+def test_read_refuses(case):
+    with pytest.raises(MeasureError):
+        measure.read(CASES / case)
+
+
+# ===========================================================================
+# Delay and transition
+# ===========================================================================
+
+TIME = np.linspace(0, 6 * NS, 601)
+
+
+def ramp(start, stop, begin, end):
+    """Straight ramp from level start to stop between begin and end (ns)."""
+    return start + (stop - start) * np.clip((TIME / NS - begin) / (end - begin), 0, 1)
+
+
+def waves(input_rise, output_rise, input_start=None, output_start=None, output_end=None,
+          output_ramp=None):
+    in_from, in_to = (0.0, VDD) if input_rise else (VDD, 0.0)
+    out_from, out_to = (0.0, VDD) if output_rise else (VDD, 0.0)
+    begin, end = output_ramp or ((2.0, 4.0) if output_rise else (2.0, 3.0))
+    return {"time": TIME,
+            "input": ramp(in_from if input_start is None else input_start, in_to, 1.0, 2.0),
+            "output": ramp(out_from if output_start is None else output_start,
+                           out_to if output_end is None else output_end, begin, end)}
+
+
+# Input 50 % at 1.5 ns in every case.
+# Output rise 2 to 4 ns: 50 % at 3.0 ns, 20 % at 2.4 ns, 80 % at 3.6 ns,
+# so delay 1.5 ns and transition 1.2 ns.
+# Output fall 2 to 3 ns: 50 % at 2.5 ns, 80 % at 2.2 ns, 20 % at 2.8 ns,
+# so delay 1.0 ns and transition 0.6 ns.
+@pytest.mark.parametrize("input_rise, output_rise, delay, transition", [
+    (True,  True,  1.5, 1.2),
+    (False, False, 1.0, 0.6),
+    (True,  False, 1.0, 0.6),
+    (False, True,  1.5, 1.2),
+])
+def test_edge_by_hand(input_rise, output_rise, delay, transition):
+    found = measure.edge(waves(input_rise, output_rise), VDD, input_rise, output_rise, "case")
+    assert found == pytest.approx((delay * NS, transition * NS), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("rise", [True, False])
+def test_edge_read_with_the_wrong_input_edge(rise):
+    with pytest.raises(MeasureError):
+        measure.edge(waves(rise, rise), VDD, not rise, rise, "case")
+
+
+# Output ramp 4 to 8.008 ns reaches 49.9 % at the last point, 6 ns, and
+# would cross 50 % at 6.004 ns
+def test_edge_crossing_after_the_window():
+    data = waves(True, True, output_ramp=(4.0, 8.008))
+    assert 0.498 * VDD < data["output"][-1] < 0.5 * VDD
+    with pytest.raises(MeasureError):
+        measure.edge(data, VDD, True, True, "case")
+
+
+@pytest.mark.parametrize("flat", ["input", "output"])
+def test_edge_never_crosses(flat):
+    data = dict(waves(True, True), **{flat: np.zeros_like(TIME)})
+    with pytest.raises(MeasureError):
+        measure.edge(data, VDD, True, True, "case")
+
+
+# Output end, output start and input start, each 1.9 % and 2.1 % off its rail
+@pytest.mark.parametrize("share, passes", [(0.019, True), (0.021, False)])
+@pytest.mark.parametrize("output_rise", [True, False])
+@pytest.mark.parametrize("where", ["output_end", "output_start", "input_start"])
+def test_edge_settled_limit(where, output_rise, share, passes):
+    assert measure.SETTLED == 0.02
+    near_low = (where == "output_end") != output_rise
+    data = waves(output_rise, output_rise, **{where: (share if near_low else 1 - share) * VDD})
+    if passes:
+        measure.edge(data, VDD, output_rise, output_rise, "case")
+    else:
+        with pytest.raises(MeasureError):
+            measure.edge(data, VDD, output_rise, output_rise, "case")
+
+
+# ===========================================================================
+# Energy and charge
+# ===========================================================================
+
+GRID = np.linspace(0, 1 * NS, 1001)
+
+
+def pulse(base, height, begin, end):
+    """Base level with a pulse of height from begin to end (ns), 1 ps edges."""
+    return np.interp(GRID, [0, begin * NS, (begin + 0.001) * NS, end * NS, (end + 0.001) * NS,
+                            GRID[-1]], [base, base, base + height, base + height, base, base])
+
+
+# Supply draws 2 uA of leakage and 100 uA more for 0.2 ns: 20 fC above the
+# leakage, 24 fJ at 1.2 V. A rising output on 10 fF takes C V swing = 14.4 fJ
+# of it, which leaves 9.6 fJ. A falling output takes nothing.
+@pytest.mark.parametrize("output, internal", [
+    ((0.0, VDD), 9.6e-15),
+    ((VDD, 0.0), 24.0e-15),
+    ((0.0, 0.0), 24.0e-15),
+])
+def test_energy_by_hand(output, internal):
+    data = {"time": GRID, "supply": -pulse(2e-6, 100e-6, 0.2, 0.4),
+            "output": np.interp(GRID, [0, 0.3 * NS, 0.5 * NS, GRID[-1]],
+                                [output[0], output[0], output[1], output[1]])}
+    assert measure.energy(data, VDD, 10e-15) == pytest.approx(internal, rel=1e-6, abs=0)
+
+
+# 50 uA for 0.1 ns is 5 fC, out of the source on a rise and into it on a fall
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_charge_by_hand(sign):
+    data = {"time": GRID, "source": sign * pulse(0.0, 50e-6, 0.2, 0.3)}
+    assert measure.charge(data) == pytest.approx(5e-15, rel=1e-6, abs=0)
+
+
+# ===========================================================================
+# Slowest side state and timing sense
+# ===========================================================================
+
+FAST = [(1.0, 0.10, 5.0, 0.5), (1.0, 0.11, 5.1, 0.5)]
+SLOW = [(2.0, 0.20, 6.0, 0.6), (2.0, 0.21, 6.1, 0.6)]
+MIXED = [(3.0, 0.30, 7.0, 0.7), (0.5, 0.31, 7.1, 0.7)]
+
+
+@pytest.mark.parametrize("sides, expected", [
+    ([FAST, SLOW], SLOW),
+    ([SLOW, FAST], SLOW),
+    ([MIXED, SLOW], [MIXED[0], SLOW[1]]),
+    ([SLOW, MIXED], [MIXED[0], SLOW[1]]),
+])
+def test_slowest(sides, expected):
+    assert characterise.slowest(sides) == expected
+
+
+@pytest.mark.parametrize("edges, sense", [
+    ([("rise", "rise"), ("fall", "fall")], "positive_unate"),
+    ([("rise", "fall"), ("fall", "rise")], "negative_unate"),
+    ([("rise", "rise"), ("rise", "fall")], "non_unate"),
+    ([("fall", "fall"), ("fall", "rise")], "non_unate"),
+])
+def test_sense(edges, sense):
+    assert characterise.sense(edges) == sense
+
+
+# ===========================================================================
+# Leakage log
+# ===========================================================================
+
+def test_leakage_good_log():
+    assert characterise.leakage(CASES / "leakage_good.txt") == (1.2, 3.11027e-10)
+
+
+@pytest.mark.parametrize("case", [
+    "leakage_no_power.txt",
+    "leakage_garbled.txt",
+    "leakage_nan.txt",
+])
+def test_leakage_refuses(case):
+    with pytest.raises(MeasureError):
+        characterise.leakage(CASES / case)
+
+
+# ===========================================================================
+# ngspice runs through a stand-in
+# ===========================================================================
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    """Writes an ngspice script first on PATH and returns an arc task for it."""
+    kit, folder = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice", tmp_path / "bin"
+    kit.mkdir(parents=True)
+    folder.mkdir()
+    (kit / ".spiceinit").write_text("")
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+    def make(body):
+        script = folder / "ngspice"
+        script.write_text(f"#!/bin/sh\n{body}\n")
+        script.chmod(0o755)
+        return {"kind": "arc", "folder": str(tmp_path / "run"), "deck": "* stand-in\n.end\n",
+                "pdk_root": str(tmp_path / "pdk"), "vdd": VDD, "points": [(SLEW, LOAD)],
+                "input_rise": True, "output_rise": True}
+    return make
+
+
+GOOD = f"cp {CASES / 'point_rise.txt'} point0.txt"
+
+
+# Each stand-in but the last writes a point file, so only its own fault is left
+@pytest.mark.parametrize("body, message", [
+    (f"{GOOD}\nexit 1", "exit 1"),
+    (f'{GOOD}\necho "Error: unknown subckt: xcell"\nexit 0', "reports 'Error"),
+    (f"cp {CASES / 'wave_garbled.txt'} point0.txt\nexit 0", "unreadable line"),
+    ("exit 0", "No such file"),
+])
+def test_run_reports_an_error(stand_in, body, message):
+    outcome = characterise.run(stand_in(body))
+    assert "values" not in outcome and message in outcome["error"]
+
+
+# point_rise.txt: input 50 % at 0.15 ns, output 0.3 to 0.5 ns, so delay
+# 0.25 ns and transition 0.12 ns. Supply 70 fC above leakage is 84 fJ, less
+# 23.4 fF x 1.2 V x 1.2 V = 33.696 fJ. Source 5 fC.
+def test_run_returns_values(stand_in):
+    outcome = characterise.run(stand_in(GOOD))
+    assert "error" not in outcome
+    assert outcome["values"] == [pytest.approx((0.25 * NS, 0.12 * NS, 50.304e-15, 5e-15),
+                                               rel=1e-9, abs=0)]
+
+
+def test_run_without_ngspice(stand_in, tmp_path, monkeypatch):
+    task = stand_in("exit 0")
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    assert "error" in characterise.run(task)
+
+
+# ===========================================================================
+# Statetable, when strings and arcs
+# ===========================================================================
+
+@pytest.mark.parametrize("case, message", [
+    ("cell_missing_key.toml",    "missing key 'outputs'"),
+    ("cell_row_count.toml",      "has 3 inputs"),
+    ("cell_unknown_symbol.toml", "unknown symbol"),
+    ("cell_disagree.toml",       "rows that disagree for A=1 P=0"),
+    ("cell_no_row.toml",         "no row for A=1 P=0"),
+])
+def test_cell_refused(case, message):
+    with pytest.raises(logic.CellError, match=message):
+        logic.load(CASES / case).arcs()
+
+
+def test_cell_hidden_conflict_refused():
+    with pytest.raises(logic.CellError):
+        logic.load(CASES / "cell_hidden_conflict.toml").arcs()
+
+
+@pytest.mark.parametrize("pins, vectors, expected", [
+    (["A", "B"], [{"A": a, "B": b} for a in (0, 1) for b in (0, 1)], ""),
+    (["B", "RESET_B"], [{"A": 0, "B": 1, "RESET_B": 1}], "B&RESET_B"),
+    (["B", "RESET_B"], [{"A": 1, "B": 0, "RESET_B": 1}], "!B&RESET_B"),
+    (["A", "B"], [{"A": 1, "B": 1}, {"A": 1, "B": 0}, {"A": 0, "B": 1}], "A | B"),
+    (["B", "A"], [{"A": 1, "B": 1}, {"A": 1, "B": 0}, {"A": 0, "B": 1}], "B | A"),
+    (["A", "B"], [{"A": 1, "B": 0}], "A&!B"),
+    (["B", "A"], [{"A": 1, "B": 0}], "!B&A"),
+    (["A", "B"], [{"A": 1, "B": 0}, {"A": 1, "B": 1}, {"A": 1, "B": 0}], "A"),
+    (["A", "B"], [{"A": 1, "B": 0}, {"A": 0, "B": 1}], "!A&B | A&!B"),
+    (["A", "B", "C"], [{"A": 1, "B": 1, "C": 0}, {"A": 1, "B": 1, "C": 1},
+                       {"A": 0, "B": 0, "C": 1}], "!A&!B&C | A&B"),
+])
+def test_when(pins, vectors, expected):
+    assert logic.when(pins, vectors) == expected
+
+
+# Arc: side states as the other inputs' vector and IQ before the edge
+ARCS = {
+    "hoshake_c2r_1": {
+        ("A", "rise", "Q", "rise"):       [("A=0 B=1 RESET_B=1", 0)],
+        ("A", "fall", "Q", "fall"):       [("A=1 B=0 RESET_B=1", 1)],
+        ("B", "rise", "Q", "rise"):       [("A=1 B=0 RESET_B=1", 0)],
+        ("B", "fall", "Q", "fall"):       [("A=0 B=1 RESET_B=1", 1)],
+        ("RESET_B", "rise", "Q", "rise"): [("A=1 B=1 RESET_B=0", 0)],
+        ("RESET_B", "fall", "Q", "fall"): [("A=0 B=1 RESET_B=1", 1), ("A=1 B=0 RESET_B=1", 1),
+                                           ("A=1 B=1 RESET_B=1", 1)],
+    },
+    "hoshake_ac2p_1": {
+        ("A", "rise", "Q", "rise"): [("A=0 P=1", 0)],
+        ("A", "fall", "Q", "fall"): [("A=1 P=0", 1), ("A=1 P=1", 1)],
+        ("P", "rise", "Q", "rise"): [("A=1 P=0", 0)],
+    },
+}
+
+
+@pytest.mark.parametrize("name", list(ARCS))
+def test_arcs(name):
+    cell = logic.load(ROOT / "char" / "cells" / f"{name}.toml")
+    found = {(arc.pin, arc.pin_edge, arc.output, arc.output_edge):
+             sorted((logic.format_vector(side.vector), side.state) for side in arc.sides)
+             for arc in cell.arcs()}
+    assert found == ARCS[name]
+
+
+# ===========================================================================
+# Comparison benches against the cells' own Liberty at tt 1.2 V
+# ===========================================================================
+
+@pytest.fixture(scope="module")
+def bench_delays():
+    """cell_* figures of both comparison benches at the typical point, in s."""
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    started = time.time()
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
+    processes = {}
+    try:
+        for bench in ("compare_c2r", "compare_ac2p"):
+            processes[bench] = subprocess.Popen(
+                ["signoff", "sim", CONFIG, bench, "--corner", POINT], cwd=ROOT, env=environment,
+                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
+        outputs = {}
+        for bench, process in processes.items():
+            try:
+                outputs[bench] = process.communicate(
+                    timeout=max(1, started + TIME_OUT - time.time()))
+            except subprocess.TimeoutExpired:
+                pytest.fail(f"signoff sim {bench} took more than {TIME_OUT} s")
+    finally:
+        for process in processes.values():
+            if process.poll() is None:
+                os.killpg(process.pid, signal.SIGKILL)
+                process.communicate()
+
+    # A missed row gives exit 1 and still leaves every figure
+    figures = {}
+    for bench, (out, err) in outputs.items():
+        code = processes[bench].returncode
+        assert code in (0, 1) and "SIGNOFF ERROR" not in out + err, \
+            f"signoff sim {bench} exited {code}:\n{out}\n{err}"
+        folder = re.search(r"runs in (\S+)", out)
+        assert folder, f"signoff sim {bench} named no run folder:\n{out}"
+        log = ROOT / folder.group(1) / bench / POINT / "run.log"
+        assert log.is_file() and log.stat().st_mtime >= started - 1, f"no fresh {log}"
+        figures[bench] = compare.read_measures(log)
+        assert figures[bench]["ramp_time"] == pytest.approx(SLEW * NS, rel=1e-3, abs=0)
+    return figures
+
+
+def library_group(path):
+    return liberty.parse(Path(path).read_text(), str(path)).children("library")[0]
+
+
+def cell_delay(cell, pin, edge):
+    """Greatest cell_rise or cell_fall of pin at the reference point in ns, or None."""
+    library = library_group(ROOT / "lib" / POINT / f"{cell}.lib")
+    templates = {group.args[0]: group for group in library.children("lu_table_template")}
+    output, = [pin_group for pin_group in library.children("cell")[0].children("pin")
+               if pin_group.args == ["Q"]]
+    found = [liberty.read_table(table, templates, f"{cell} {pin} cell_{edge}").at(SLEW, LOAD)
+             for timing in output.children("timing")
+             if timing.attributes.get("related_pin") == pin
+             for table in timing.children(f"cell_{edge}")]
+    return max(found) if found else None
+
+
+# Bench arc: cell, related pin and edge of the Liberty table
+BENCH_ARCS = {
+    ("compare_c2r",  "a_rise"):    ("hoshake_c2r_1",  "A",       "rise"),
+    ("compare_c2r",  "a_fall"):    ("hoshake_c2r_1",  "A",       "fall"),
+    ("compare_c2r",  "b_rise"):    ("hoshake_c2r_1",  "B",       "rise"),
+    ("compare_c2r",  "b_fall"):    ("hoshake_c2r_1",  "B",       "fall"),
+    ("compare_c2r",  "reset"):     ("hoshake_c2r_1",  "RESET_B", "fall"),
+    ("compare_c2r",  "release"):   ("hoshake_c2r_1",  "RESET_B", "rise"),
+    ("compare_ac2p", "a_rise"):    ("hoshake_ac2p_1", "A",       "rise"),
+    ("compare_ac2p", "a_fall_p1"): ("hoshake_ac2p_1", "A",       "fall"),
+    ("compare_ac2p", "p_rise"):    ("hoshake_ac2p_1", "P",       "rise"),
+    ("compare_ac2p", "a_fall_p0"): ("hoshake_ac2p_1", "A",       "fall"),
+}
+
+
+def test_bench_arcs_are_the_posted_ones():
+    posted = {bench["name"]: [word for word in bench["post"].split()[2:] if word.isidentifier()]
+              for bench in tomllib.loads((ROOT / CONFIG).read_text())["bench"]}
+    for name in ("compare_c2r", "compare_ac2p"):
+        assert posted[name] == [arc for bench, arc in BENCH_ARCS if bench == name]
+
+
+# Every bench edge but two has the single side state of its Liberty arc. The
+# side states were compared in single-point runs of char/deck.py decks. reset
+# falls RESET_B at A=1 B=1, the slowest of the three "A | B" sides (230.5 ps
+# against 229.2 and 213.6 ps). a_fall_p1 falls A at P=1, which is not the
+# slowest side. The Liberty holds P=0 (107.3 ps against 106.5 ps), which
+# a_fall_p0 measures.
+@pytest.mark.parametrize("bench, arc", list(BENCH_ARCS))
+def test_bench_against_liberty(bench_delays, bench, arc):
+    cell, pin, edge = BENCH_ARCS[(bench, arc)]
+    measured = bench_delays[bench][f"cell_{arc}"] / NS
+    table = cell_delay(cell, pin, edge)
+    assert abs(table / measured - 1) <= TOLERANCE, \
+        f"{bench} cell_{arc}: bench {measured * 1e3:.1f} ps, Liberty {table * 1e3:.1f} ps"
+
+
+# A swapped read of a c2r arc lands 17 % to 33 % off the bench. The two A
+# tables of hoshake_ac2p_1 are too close for a swap there to show.
+SWAP_MISSES = {
+    ("compare_ac2p", "a_rise"):    "bench 111.1 ps, A cell_fall 107.3 ps, 3.5 % apart",
+    ("compare_ac2p", "a_fall_p1"): "bench 106.5 ps, A cell_rise 111.2 ps, 4.4 % apart",
+    ("compare_ac2p", "a_fall_p0"): "bench 107.3 ps, A cell_rise 111.2 ps, 3.6 % apart",
+}
+
+
+@pytest.mark.parametrize("bench, arc", [
+    pytest.param(*key, marks=pytest.mark.xfail(strict=True, reason=SWAP_MISSES[key]))
+    if key in SWAP_MISSES else key for key in BENCH_ARCS
+])
+def test_swapped_edge_shows(bench_delays, bench, arc):
+    cell, pin, edge = BENCH_ARCS[(bench, arc)]
+    measured = bench_delays[bench][f"cell_{arc}"] / NS
+    swapped = cell_delay(cell, pin, FLIP[edge])
+
+    # P has no cell_fall, so a swapped read of p_rise finds no table at all
+    assert swapped is None or abs(swapped / measured - 1) > TOLERANCE, \
+        f"{bench} cell_{arc}: bench {measured * 1e3:.1f} ps, swapped {swapped * 1e3:.1f} ps"
+
+
+# ===========================================================================
+# Liberty files
+# ===========================================================================
+
+LIBRARIES = sorted((ROOT / "lib").glob("*/*.lib"))
+UNITS = ("capacitive_load_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit",
+         "time_unit", "voltage_unit")
+THRESHOLDS = {f"{kind}_threshold_pct_{edge}": value
+              for edge in ("rise", "fall")
+              for kind, value in (("input", "50"), ("output", "50"),
+                                  ("slew_lower", "20"), ("slew_upper", "80"))}
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return {corner: library_group(KIT_LIB / f"sg13g2_stdcell_{corner}.lib")
+            for corner in {path.parent.name for path in LIBRARIES}}
+
+
+def test_every_cell_and_corner_has_a_library():
+    config = tomllib.loads((ROOT / CONFIG).read_text())
+    expected = {ROOT / "lib" / corner["name"] / f"{cell}.lib"
+                for corner in config["corner"] for cell in config["library"]["cells"]}
+    assert len(expected) == 4 and set(LIBRARIES) == expected
+
+
+@pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: f"{path.parent.name}/{path.stem}")
+def test_library(kit, path):
+    assert path.read_text().startswith("/* Generated by char/characterise.py")
+    library = library_group(path)
+    reference = kit[path.parent.name]
+    assert library.args == [f"{path.stem}_{path.parent.name}"]
+
+    # Units and thresholds
+    for name in UNITS:
+        ours = library.attributes.get(name, library.complex.get(name))
+        assert ours and ours == reference.attributes.get(name, reference.complex.get(name)), name
+    for name, value in THRESHOLDS.items():
+        assert library.attributes[name] == reference.attributes[name] == value, name
+
+    # 7 x 7 index
+    templates = {group.args[0]: group for group in library.children("lu_table_template")}
+    for name in ("index_1", "index_2"):
+        ours = liberty.numbers(templates["TIMING_DELAY_7x7ds1"].complex[name], name)
+        theirs = [template for template in reference.children("lu_table_template")
+                  if template.args == ["TIMING_DELAY_7x7ds1"]][0].complex[name]
+        assert len(ours) == 7 and ours == liberty.numbers(theirs, name), name
+
+    # Tables grow with load at every slew
+    cell, = library.children("cell")
+    tables = [(timing.attributes["related_pin"], table)
+              for pin in cell.children("pin") for timing in pin.children("timing")
+              for table in timing.groups if table.kind in TABLES]
+    assert tables
+    for related, group in tables:
+        values = liberty.read_table(group, templates, f"{related} {group.kind}").values
+        assert values.shape == (7, 7) and np.all(np.diff(values, axis=1) > 0), \
+            f"{path.name} {related} {group.kind}"
+
+    assert cell.children("statetable") and "table" in cell.children("statetable")[0].attributes
