@@ -3,12 +3,7 @@
 # ---------------------------------------------------------------------------
 import importlib.util
 import os
-import re
-import shutil
-import signal
-import subprocess
 import sys
-import time
 import tomllib
 from pathlib import Path
 
@@ -36,7 +31,6 @@ VDD      = 1.2
 NS       = 1e-9
 
 TOLERANCE = 0.05
-TIME_OUT  = 300
 FLIP      = {"rise": "fall", "fall": "rise"}
 
 
@@ -336,43 +330,11 @@ def test_arcs(name):
 # ===========================================================================
 
 @pytest.fixture(scope="module")
-def bench_delays():
+def bench_delays(bench_measures):
     """cell_* figures of both comparison benches at the typical point, in s."""
-    assert shutil.which("signoff"), "signoff is not on PATH"
-    started = time.time()
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    processes = {}
-    try:
-        for bench in ("compare_c2r", "compare_ac2p"):
-            processes[bench] = subprocess.Popen(
-                ["signoff", "sim", CONFIG, bench, "--corner", POINT], cwd=ROOT, env=environment,
-                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
-        outputs = {}
-        for bench, process in processes.items():
-            try:
-                outputs[bench] = process.communicate(
-                    timeout=max(1, started + TIME_OUT - time.time()))
-            except subprocess.TimeoutExpired:
-                pytest.fail(f"signoff sim {bench} took more than {TIME_OUT} s")
-    finally:
-        for process in processes.values():
-            if process.poll() is None:
-                os.killpg(process.pid, signal.SIGKILL)
-                process.communicate()
-
-    # A missed row gives exit 1 and still leaves every figure
-    figures = {}
-    for bench, (out, err) in outputs.items():
-        code = processes[bench].returncode
-        assert code in (0, 1) and "SIGNOFF ERROR" not in out + err, \
-            f"signoff sim {bench} exited {code}:\n{out}\n{err}"
-        folder = re.search(r"runs in (\S+)", out)
-        assert folder, f"signoff sim {bench} named no run folder:\n{out}"
-        log = ROOT / folder.group(1) / bench / POINT / "run.log"
-        assert log.is_file() and log.stat().st_mtime >= started - 1, f"no fresh {log}"
-        figures[bench] = compare.read_measures(log)
-        assert figures[bench]["ramp_time"] == pytest.approx(SLEW * NS, rel=1e-3, abs=0)
-    return figures
+    for bench, values in bench_measures.items():
+        assert values["ramp_time"] == pytest.approx(SLEW * NS, rel=1e-3, abs=0), bench
+    return bench_measures
 
 
 def library_group(path):

@@ -7,8 +7,6 @@ import importlib.util
 import os
 import re
 import shlex
-import shutil
-import signal
 import subprocess
 import sys
 import time
@@ -30,9 +28,7 @@ specification.loader.exec_module(compare)
 KIT_LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / liberty_sum.LIBERTY
 CASE        = ROOT / "tests" / "cases" / "liberty" / "case_inv.lib"
 CONFIG      = "signoff/central.toml"
-POINT       = "typ_1p20V_25C"
 TOLERANCE   = 0.10
-TIME_OUT    = 300
 
 ENERGY_TOLERANCE = 0.25
 BENCHES          = list(liberty_sum.COMPOSITES)
@@ -64,12 +60,6 @@ def case_library():
     return liberty_sum.Library(CASE)
 
 
-def stop(process):
-    if process.poll() is None:
-        os.killpg(process.pid, signal.SIGKILL)
-    process.communicate()
-
-
 def posts():
     config = tomllib.loads((ROOT / CONFIG).read_text())
     return {bench["name"]: shlex.split(bench["post"]) for bench in config["bench"]}
@@ -80,44 +70,12 @@ def cycles(post):
 
 
 @pytest.fixture(scope="session")
-def bench_kit():
+def bench_kit(bench_measures):
     """kit_* delays, ramp_time and supply of each bench at the typical point, in s and V,
     and kit_energy_fj as compare.py makes it."""
-    assert shutil.which("signoff"), "signoff is not on PATH"
-    started = time.time()
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-
-    # The two benches have their own run folders, so they run side by side
-    processes = {}
-    try:
-        for bench in liberty_sum.COMPOSITES:
-            processes[bench] = subprocess.Popen(
-                ["signoff", "sim", CONFIG, bench, "--corner", POINT], cwd=ROOT, env=environment,
-                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
-        outputs = {}
-        for bench, process in processes.items():
-            try:
-                remaining = max(1, started + TIME_OUT - time.time())
-                outputs[bench] = process.communicate(timeout=remaining)
-            except subprocess.TimeoutExpired:
-                pytest.fail(f"signoff sim {bench} took more than {TIME_OUT} s")
-    finally:
-        for process in processes.values():
-            stop(process)
-
-    # Rows that miss their limits give exit 1, which still leaves every figure
     figures = {}
-    for bench, (out, err) in outputs.items():
-        code = processes[bench].returncode
-        assert code in (0, 1) and "SIGNOFF ERROR" not in out + err, \
-            f"signoff sim {bench} exited {code}:\n{out}\n{err}"
-        assert re.search(rf"^{bench} {POINT}:", out, re.MULTILINE), f"no {POINT} line:\n{out}"
-        folder = re.search(r"runs in (\S+)", out)
-        assert folder, f"signoff sim {bench} named no run folder:\n{out}"
-        log = ROOT / folder.group(1) / bench / POINT / "run.log"
-        assert log.is_file(), f"no {log}"
-        assert log.stat().st_mtime >= started - 1, f"{log} is older than this run"
-        values = compare.read_measures(log)
+    for bench in liberty_sum.COMPOSITES:
+        values = bench_measures[bench]
         figures[bench] = {arc: compare.need(values, f"kit_{arc}")
                           for arc in liberty_sum.COMPOSITES[bench].arcs}
         figures[bench]["ramp_time"] = compare.need(values, "ramp_time")
