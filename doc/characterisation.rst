@@ -138,3 +138,71 @@ for each core that the run may use, and every run is single-threaded in its own 
 copies the Liberty files into lib/ and writes the committed models from them. Two
 [[rebuilt]] entries of signoff/central.toml hold the committed files to the rebuilt ones.
 A fault's build remakes only GDS and LEF and keeps the committed Liberty and Verilog.
+
+6  Results
+==========
+
+signoff's arcs check simulates each table again at one grid point and at any sharp bend.
+The largest departures that it reported in the CI run of commit a235a81 (8 cores) are
+listed below. Its limit is 5 % or 2 ps.
+
++----------------+-----------------+--------------------------------------+---------+----------+-----------+
+| cell           | corner          | arc and point                        | table   | ngspice  | departure |
++================+=================+======================================+=========+==========+===========+
+| hoshake_c2r_1  | slow_1p08V_125C | A rise to Q rise, 640.8 ps, 23.4 fF  | 413.9 ps| 411.4 ps | +0.61 %   |
++----------------+-----------------+--------------------------------------+---------+----------+-----------+
+| hoshake_ac2p_1 | typ_1p20V_25C   | P rise to Q rise, 96.6 ps, 108 fF    | 247.9 ps| 245.7 ps | +0.90 %   |
++----------------+-----------------+--------------------------------------+---------+----------+-----------+
+
+The comparison benches (doc/comparison.rst) measure each cell's delays with their own
+decks. At tt 1.2 V, 96.6 ps and 23.4 fF tests/test_char.py holds them to the cell's
+Liberty table within 5 %, and the figures of its run on the committed Liberty files of
+commit f64d63d are listed below. Where a timing group holds several side states the
+table gives the slowest one. The bench's reset edge (A and B high) is that state, and of
+the two A fall edges of hoshake_ac2p_1 the one with P low is.
+
++----------------+-------------+----------+----------+-----------+
+| cell           | bench arc   | bench    | Liberty  | departure |
++================+=============+==========+==========+===========+
+| hoshake_c2r_1  | a_rise      | 175.4 ps | 176.5 ps | 0.6 %     |
+|                +-------------+----------+----------+-----------+
+|                | a_fall      | 213.3 ps | 213.3 ps | 0.0 %     |
+|                +-------------+----------+----------+-----------+
+|                | b_rise      | 171.0 ps | 171.0 ps | 0.0 %     |
+|                +-------------+----------+----------+-----------+
+|                | b_fall      | 226.5 ps | 227.7 ps | 0.5 %     |
+|                +-------------+----------+----------+-----------+
+|                | reset       | 230.5 ps | 230.5 ps | 0.0 %     |
+|                +-------------+----------+----------+-----------+
+|                | release     | 173.7 ps | 178.4 ps | 2.7 %     |
++----------------+-------------+----------+----------+-----------+
+| hoshake_ac2p_1 | a_rise      | 111.1 ps | 111.2 ps | 0.0 %     |
+|                +-------------+----------+----------+-----------+
+|                | a_fall_p1   | 106.5 ps | 107.3 ps | 0.8 %     |
+|                +-------------+----------+----------+-----------+
+|                | a_fall_p0   | 107.3 ps | 107.3 ps | 0.0 %     |
+|                +-------------+----------+----------+-----------+
+|                | p_rise      | 114.4 ps | 116.0 ps | 1.4 %     |
++----------------+-------------+----------+----------+-----------+
+
+A bench that read a rise as a fall would be caught on every arc of hoshake_c2r_1, whose
+rise and fall tables differ by 17 % to 33 % at this point. On A of hoshake_ac2p_1 they
+differ by only 3.5 % to 4.4 %, so the 5 % comparison cannot see such a swap there. P has
+no falling arc, so a swap finds no table.
+
+7  Run Time
+===========
+
+One characterisation of both cells at both corners is 110 ngspice runs: 24 arc decks of
+49 points, 56 decks of input edges that move no output (7 points each) and 30 leakage
+points, about 300 s of ngspice in all. The wall times are listed below. Both builds gave
+the same files, byte for byte.
+
++-------+--------------------------------------------+-------------------------------+
+| cores | run                                        | wall time                     |
++=======+============================================+===============================+
+| 8     | characterisation stage of .ci/run, a235a81 | 44 s, extraction and models   |
+|       |                                            | included                      |
++-------+--------------------------------------------+-------------------------------+
+| 2     | char.characterise under taskset, f64d63d   | 152 s                         |
++-------+--------------------------------------------+-------------------------------+
