@@ -119,7 +119,7 @@ def run(task):
             values.append(power)
         for number, (slew, load) in enumerate(task.get("points", [])):
             path = folder / f"point{number}.txt"
-            data = measure.read(path)
+            data = measure.read(path, vectors=deck.vectors(task["pin"], task["output"]))
             what = f"{folder.name} point {number}"
             if task["kind"] == "arc":
                 delay, transition = measure.edge(data, vdd, task["input_rise"],
@@ -163,7 +163,8 @@ def tasks(cell, corner, netlist, build, pdk_root):
                                   side.state, levels(cell, side.vector, side.state), arc.pin,
                                   arc.output, grid, title)
             found.append(dict(base, kind="arc", key=(number, arc), folder=str(folder / name),
-                              deck=text, points=grid, input_rise=arc.pin_edge == "rise",
+                              deck=text, points=grid, pin=arc.pin, output=arc.output,
+                              input_rise=arc.pin_edge == "rise",
                               output_rise=arc.output_edge == "rise"))
 
     # Input edges that move no output
@@ -179,7 +180,7 @@ def tasks(cell, corner, netlist, build, pdk_root):
             text = deck.edge_deck(cell.name, names, corner, pdk_root, netlist, vector, state,
                                   levels(cell, vector, state), pin, output, quiet_grid, title)
             found.append(dict(base, kind="quiet", key=(pin, edge), folder=str(folder / name),
-                              deck=text, points=quiet_grid))
+                              deck=text, points=quiet_grid, pin=pin, output=output))
 
     # Leakage of every stable state
     for number, (vector, state, path) in enumerate(cell.stable()):

@@ -71,8 +71,7 @@ def control(lines):
 def edge_deck(cell, ports, corner, pdk_root, netlist, vector, state, outputs, pin, output,
               points, title):
     """One deck for an edge of `pin` from a stable state, looping over the
-    (slew, load) points. Point N writes pointN.txt with time, the pin, the
-    output, the supply current and the pin's source current."""
+    (slew, load) points. Point N writes pointN.txt with the columns of vectors()."""
     lines = header(title, corner, pdk_root, netlist, cell, ports, vector, state, outputs)
     start, end = level(vector[pin]), level(1 - vector[pin])
     index = next(i for i, line in enumerate(lines) if line.startswith(f"V{pin} "))
@@ -85,8 +84,14 @@ def edge_deck(cell, ports, corner, pdk_root, netlist, vector, state, outputs, pi
                   f"alterparam cload = {load}p",
                   "reset",
                   f"tran {step:.6g}n {stop:.6g}n 0 {step:.6g}n",
-                  f"wrdata point{number}.txt v({pin}) v({output}) i(vvdd) i(v{pin})"]
+                  f"wrdata point{number}.txt {' '.join(vectors(pin, output)[1:])}"]
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
+
+
+def vectors(pin, output):
+    """Header of a point file: time, the pin, the output, the supply current
+    and the pin's source current."""
+    return ["time", f"v({pin})", f"v({output})", "i(vvdd)", f"i(v{pin})"]
 
 
 def leakage_deck(cell, ports, corner, pdk_root, netlist, vector, state, outputs, title):

@@ -24,8 +24,9 @@ class MeasureError(Exception):
 # Waveform file
 # ===========================================================================
 
-def read(path, columns=COLUMNS):
-    """Columns of a wrdata file with a single time scale and vector names."""
+def read(path, columns=COLUMNS, vectors=None):
+    """Columns of a wrdata file with a single time scale and vector names. Where
+    `vectors` is given, the header must name exactly those vectors in order."""
     try:
         lines = open(path).read().splitlines()
     except OSError as error:
@@ -35,6 +36,8 @@ def read(path, columns=COLUMNS):
     names = lines[0].split()
     if len(names) != len(columns):
         raise MeasureError(f"{path}: {len(names)} columns, {len(columns)} expected")
+    if vectors is not None and [name.lower() for name in names] != [v.lower() for v in vectors]:
+        raise MeasureError(f"{path}: columns {' '.join(names)}, {' '.join(vectors)} expected")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         try:

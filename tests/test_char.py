@@ -47,6 +47,13 @@ def test_read_refuses(case):
         measure.read(CASES / case)
 
 
+def test_read_checks_the_vector_names():
+    expected = ["time", "v(a)", "v(q)", "i(vvdd)", "i(va)"]
+    assert len(measure.read(CASES / "point_rise.txt", vectors=expected)["time"]) > 2
+    with pytest.raises(MeasureError, match="expected"):
+        measure.read(CASES / "wave_swapped_columns.txt", vectors=expected)
+
+
 # ===========================================================================
 # Delay and transition
 # ===========================================================================
@@ -224,7 +231,7 @@ def stand_in(tmp_path, monkeypatch):
         script.chmod(0o755)
         return {"kind": "arc", "folder": str(tmp_path / "run"), "deck": "* stand-in\n.end\n",
                 "pdk_root": str(tmp_path / "pdk"), "vdd": VDD, "points": [(SLEW, LOAD)],
-                "input_rise": True, "output_rise": True}
+                "pin": "A", "output": "Q", "input_rise": True, "output_rise": True}
     return make
 
 
@@ -236,6 +243,7 @@ GOOD = f"cp {CASES / 'point_rise.txt'} point0.txt"
     (f"{GOOD}\nexit 1", "exit 1"),
     (f'{GOOD}\necho "Error: unknown subckt: xcell"\nexit 0', "reports 'Error"),
     (f"cp {CASES / 'wave_garbled.txt'} point0.txt\nexit 0", "unreadable line"),
+    (f"cp {CASES / 'wave_swapped_columns.txt'} point0.txt\nexit 0", "expected"),
     ("exit 0", "No such file"),
 ])
 def test_run_reports_an_error(stand_in, body, message):
