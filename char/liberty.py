@@ -4,6 +4,7 @@
 import collections
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -192,8 +193,14 @@ def read_table(group, templates, what, dimensions=2):
 # Boolean functions and when conditions
 # ---------------------------------------------------------------------------
 
-def evaluate(expression, levels, what):
-    """Liberty boolean expression with pins at the given 0/1 levels."""
+NAME = re.compile(r"[A-Za-z_]\w*")
+
+
+def expression_tree(expression, what):
+    """Parse tree of a Liberty boolean expression. Nodes are ("or", terms),
+    ("and", factors), ("xor", parts), ("not", node), ("group", node) for
+    written parentheses, ("pin", name) and ("const", bit). A space between
+    two operands is an and."""
     tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!'*&+|^()]|\S", expression)
     position = 0
 
@@ -205,50 +212,84 @@ def evaluate(expression, levels, what):
         position += 1
         return tokens[position - 1] if position <= len(tokens) else None
 
+    def operand_next():
+        token = peek()
+        return token is not None and (token in ("(", "!", "0", "1") or bool(NAME.fullmatch(token)))
+
+    def chain(kind, operators, inner, adjacent=False):
+        nodes = [inner()]
+        while peek() in operators or (adjacent and operand_next()):
+            if peek() in operators:
+                take()
+            nodes.append(inner())
+        return nodes[0] if len(nodes) == 1 else (kind, nodes)
+
     def either():
-        result = both()
-        while peek() in ("+", "|"):
-            take()
-            result = both() | result
-        return result
+        return chain("or", ("+", "|"), both)
 
     def both():
-        result = exclusive()
-        while peek() in ("*", "&"):
-            take()
-            result = exclusive() & result
-        return result
+        return chain("and", ("*", "&"), exclusive, adjacent=True)
 
     def exclusive():
-        result = unary()
-        while peek() == "^":
-            take()
-            result ^= unary()
-        return result
+        return chain("xor", ("^",), unary)
 
     def unary():
         if peek() == "!":
             take()
-            return 1 - unary()
+            return ("not", unary())
         token = take()
         if token == "(":
-            result = either()
+            node = ("group", either())
             if take() != ")":
                 raise LibertyError(f"{what}: unbalanced parentheses in '{expression}'")
         elif token in ("0", "1"):
-            result = int(token)
-        elif token and re.fullmatch(r"[A-Za-z_]\w*", token):
-            if token not in levels:
-                raise LibertyError(f"{what}: no level given for pin {token} of '{expression}'")
-            result = levels[token]
+            node = ("const", int(token))
+        elif token and NAME.fullmatch(token):
+            node = ("pin", token)
         else:
             raise LibertyError(f"{what}: cannot read '{expression}'")
         while peek() == "'":
             take()
-            result = 1 - result
-        return result
+            node = ("not", node)
+        return node
 
-    result = either()
+    tree = either()
     if position != len(tokens):
         raise LibertyError(f"{what}: cannot read '{expression}'")
-    return result
+    return tree
+
+
+def evaluate(expression, levels, what):
+    """Liberty boolean expression with pins at the given 0/1 levels."""
+    def value(node):
+        kind, content = node
+        if kind == "pin":
+            if content not in levels:
+                raise LibertyError(f"{what}: no level given for pin {content} of '{expression}'")
+            return levels[content]
+        if kind == "const":
+            return content
+        if kind == "not":
+            return 1 - value(content)
+        if kind == "group":
+            return value(content)
+        values = [value(part) for part in content]
+        if kind == "and":
+            return int(all(values))
+        if kind == "or":
+            return int(any(values))
+        return sum(values) % 2
+
+    return value(expression_tree(expression, what))
+
+
+def read_library(path):
+    """The one library group of a Liberty file."""
+    try:
+        text = Path(path).read_text(encoding="ascii")
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyError(f"cannot read {path}: {error}")
+    libraries = parse(text, str(path)).children("library")
+    if len(libraries) != 1:
+        raise LibertyError(f"{path}: {len(libraries)} library groups, one expected")
+    return libraries[0]

@@ -8,13 +8,12 @@ import re
 import sys
 from pathlib import Path
 
-from char.liberty import LibertyError, parse, read_table
+from char.liberty import NAME, LibertyError, expression_tree, read_library, read_table
 
 SLEW_NS  = 0.0966
 LOAD_PF  = 0.0234
 SUPPLIES = ("VDD", "VSS")
 LEVEL    = {"L": 0, "H": 1}
-NAME     = re.compile(r"[A-Za-z_]\w*")
 
 
 class ModelError(Exception):
@@ -27,14 +26,7 @@ class ModelError(Exception):
 
 def read_cell(path):
     """The one cell of a Liberty file and its table templates."""
-    try:
-        text = Path(path).read_text(encoding="ascii")
-    except (OSError, UnicodeDecodeError) as error:
-        raise LibertyError(f"cannot read {path}: {error}")
-    libraries = parse(text, str(path)).children("library")
-    if len(libraries) != 1:
-        raise LibertyError(f"{path}: {len(libraries)} library groups, one expected")
-    library = libraries[0]
+    library = read_library(path)
 
     if library.attributes.get("time_unit") != "1ns":
         raise LibertyError(f"{path}: time_unit is {library.attributes.get('time_unit')}, "
@@ -135,72 +127,29 @@ def udp_table(rows, count, what):
 
 def verilog_expression(expression, names, what):
     """Liberty boolean expression in Verilog operators, with the precedence of evaluate."""
-    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!'*&+|^()]|\S", expression)
-    position = 0
-
-    def peek():
-        return tokens[position] if position < len(tokens) else None
-
-    def take():
-        nonlocal position
-        position += 1
-        return tokens[position - 1] if position <= len(tokens) else None
-
-    def operand_next():
-        token = peek()
-        return token is not None and (token in ("(", "!", "0", "1") or bool(NAME.fullmatch(token)))
-
-    def either():
-        terms = [both()]
-        while peek() in ("+", "|"):
-            take()
-            terms.append(both())
-        return " | ".join(terms)
-
-    # A space between operands is an and, as in the kit's when strings
-    def both():
-        factors = [exclusive()]
-        while peek() in ("*", "&") or operand_next():
-            if peek() in ("*", "&"):
-                take()
-            factors.append(exclusive())
-        return " & ".join(factors)
-
-    # Verilog binds & tighter than ^, so every xor keeps parentheses
-    def exclusive():
-        parts = [unary()]
-        while peek() == "^":
-            take()
-            parts.append(unary())
-        return parts[0] if len(parts) == 1 else "(" + " ^ ".join(parts) + ")"
-
-    def unary():
-        if peek() == "!":
-            take()
-            return "~" + unary()
-        token = take()
-        if token == "(":
-            result = f"({either()})"
-            if take() != ")":
-                raise LibertyError(f"{what}: unbalanced parentheses in '{expression}'")
-        elif token in ("0", "1"):
-            result = f"1'b{token}"
-        elif token and NAME.fullmatch(token):
-            if token not in names:
-                raise LibertyError(f"{what}: '{expression}' names {token}, not an input "
+    def written(node):
+        kind, content = node
+        if kind == "pin":
+            if content not in names:
+                raise LibertyError(f"{what}: '{expression}' names {content}, not an input "
                                    f"or the internal node")
-            result = token
-        else:
-            raise LibertyError(f"{what}: cannot read '{expression}'")
-        while peek() == "'":
-            take()
-            result = "~" + result
-        return result
+            return content
+        if kind == "const":
+            return f"1'b{content}"
+        if kind == "not":
+            return "~" + written(content)
+        if kind == "group":
+            return f"({written(content)})"
+        parts = [written(part) for part in content]
+        if kind == "and":
+            return " & ".join(parts)
+        if kind == "or":
+            return " | ".join(parts)
 
-    result = either()
-    if position != len(tokens):
-        raise LibertyError(f"{what}: cannot read '{expression}'")
-    return result
+        # Verilog binds & tighter than ^, so every xor keeps parentheses
+        return "(" + " ^ ".join(parts) + ")"
+
+    return written(expression_tree(expression, what))
 
 
 # ---------------------------------------------------------------------------

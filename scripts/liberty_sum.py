@@ -14,7 +14,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from char.liberty import (LibertyError, evaluate, numbers,  # noqa: E402
-                          parse, read_table)
+                          read_library, read_table)
 
 KIT     = "ihp-sg13g2"
 LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -194,14 +194,7 @@ class Cell:
 class Library:
     def __init__(self, path):
         path = Path(path)
-        try:
-            text = path.read_text(encoding="ascii")
-        except (OSError, UnicodeDecodeError) as error:
-            raise LibertyError(f"cannot read {path}: {error}")
-        libraries = parse(text, str(path)).children("library")
-        if len(libraries) != 1:
-            raise LibertyError(f"{path}: {len(libraries)} library groups, one expected")
-        library = libraries[0]
+        library = read_library(path)
 
         # Units and thresholds
         for name, expected in HEADER.items():

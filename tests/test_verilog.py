@@ -263,8 +263,8 @@ def test_expression(expression, written):
     assert verilog_expression(expression, ["A", "B", "C"], "case") == written
 
 
-@pytest.mark.parametrize("expression", ["!(A*B)", "A' + B*C", "A^B*C", "A|!B&C", "(A+B)'^C",
-                                        "A*B+!A*C"])
+@pytest.mark.parametrize("expression", ["!(A*B)", "A' + B*C", "A' + B C", "A^B*C", "A|!B&C",
+                                        "(A+B)'^C", "A*B+!A*C"])
 def test_expression_agrees_with_evaluate(expression):
     python = verilog_expression(expression, ["A", "B", "C"], "case")
     for levels in itertools.product((0, 1), repeat=3):
