@@ -195,14 +195,17 @@ no falling arc, so a swap finds no table.
 
 One characterisation of both cells at both corners is 110 ngspice runs: 24 arc decks of
 49 points, 56 decks of input edges that move no output (7 points each) and 30 leakage
-points, about 300 s of ngspice in all. The wall times are listed below. Both builds gave
-the same files, byte for byte.
+points, about 300 s of ngspice in all. The wall times are listed below. The 2-core
+build gave the same files as the 8-core one, byte for byte.
 
-+-------+--------------------------------------------+-------------------------------+
-| cores | run                                        | wall time                     |
-+=======+============================================+===============================+
-| 8     | characterisation stage of .ci/run, a235a81 | 44 s, extraction and models   |
-|       |                                            | included                      |
-+-------+--------------------------------------------+-------------------------------+
-| 2     | char.characterise under taskset, f64d63d   | 152 s                         |
-+-------+--------------------------------------------+-------------------------------+
++-------+----------------------------------------------+-----------+
+| cores | run                                          | wall time |
++=======+==============================================+===========+
+| 8     | characterisation stage of .ci/run, 60084e5   | 43 s      |
++-------+----------------------------------------------+-----------+
+| 2     | characterisation stage of .ci/run under      | 155 s     |
+|       | taskset, a5cf28f                             |           |
++-------+----------------------------------------------+-----------+
+
+The stage includes the extraction and the Verilog models. The same characterisation run
+alone under taskset on 2 cores (f64d63d) took 152 s.
