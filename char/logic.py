@@ -56,12 +56,7 @@ class Cell:
     # -----------------------------------------------------------------------
 
     def next_state(self, vector, state):
-        found = set()
-        for row in self.rows:
-            if all(symbol == "-" or LEVEL[symbol] == vector[pin]
-                   for symbol, pin in zip(row.inputs, self.inputs)) \
-                    and (row.current == "-" or LEVEL[row.current] == state):
-                found.add(state if row.next == "N" else LEVEL[row.next])
+        found = following(self.rows, [vector[pin] for pin in self.inputs], state)
         if len(found) != 1:
             what = "no row" if not found else "rows that disagree"
             raise CellError(f"{self.name}: {what} for {format_vector(vector)} with "
@@ -122,6 +117,18 @@ class Cell:
                         group = (pin, edge(moved[pin]), output, edge(after))
                         groups.setdefault(group, []).append(Side(vector, state, path))
         return [Arc(*group, sides) for group, sides in groups.items()]
+
+
+def following(rows, levels, state):
+    """Next states that the statetable rows matching these 0/1 input levels and
+    state give, as a set; N keeps the state and X gives 'x'."""
+    found = set()
+    for row in rows:
+        entries, current, after = row[0], row[1], row[2]
+        if all(entry == "-" or LEVEL[entry] == level for entry, level in zip(entries, levels)) \
+                and (current == "-" or LEVEL[current] == state):
+            found.add({"N": state, "X": "x"}.get(after, LEVEL.get(after)))
+    return found
 
 
 def edge(level):

@@ -9,11 +9,11 @@ import sys
 from pathlib import Path
 
 from char.liberty import NAME, LibertyError, expression_tree, read_library, read_table
+from char.logic import following
 
 SLEW_NS  = 0.0966
 LOAD_PF  = 0.0234
 SUPPLIES = ("VDD", "VSS")
-LEVEL    = {"L": 0, "H": 1}
 
 
 class ModelError(Exception):
@@ -99,11 +99,7 @@ def read_statetable(cell, pins):
 
 def next_state(rows, levels, state, what):
     """Next state for 0/1 inputs and state; 'x' where a row gives X."""
-    found = set()
-    for entries, present, following in rows:
-        if (all(entry == "-" or LEVEL[entry] == level for entry, level in zip(entries, levels))
-                and (present == "-" or LEVEL[present] == state)):
-            found.add({"L": 0, "H": 1, "N": state, "X": "x"}[following])
+    found = following(rows, levels, state)
     if len(found) != 1:
         raise LibertyError(f"{what}: {len(found)} next states for inputs {levels} "
                            f"and state {state}")
