@@ -117,21 +117,29 @@ def run(task):
             if abs(level - task["expect"] * vdd) > measure.SETTLED * vdd:
                 raise measure.MeasureError(f"{folder}: output at {level:.4g} V, not at its rail")
             values.append(power)
+        outputs = task.get("outputs", [])
+        columns = ("output",) + tuple(f"output{index}" for index in range(1, len(outputs)))
         for number, (slew, load) in enumerate(task.get("points", [])):
             path = folder / f"point{number}.txt"
-            data = measure.read(path, vectors=deck.vectors(task["pin"], task["output"]))
+            data = measure.read(path, columns=measure.COLUMNS + columns[1:],
+                                vectors=deck.vectors(task["pin"], outputs))
             what = f"{folder.name} point {number}"
+            internal = measure.energy(data, vdd, load * 1e-12, columns)
             if task["kind"] == "arc":
-                delay, transition = measure.edge(data, vdd, task["input_rise"],
-                                                 task["output_rise"], what)
+                # The internal energy of the edge is shared out over the outputs it moves
+                point = []
+                for column, rising in zip(columns, task["output_rise"]):
+                    delay, transition = measure.edge(dict(data, output=data[column]), vdd,
+                                                     task["input_rise"], rising, what)
+                    point.append((delay, transition, internal / len(columns), measure.charge(data)))
+                values.append(point)
             else:
-                moved = max(abs(data["output"] - data["output"][0]))
-                if moved > QUIET * vdd:
-                    raise measure.MeasureError(f"{what}: the output moves {moved:.4g} V "
-                                               "on an edge that should leave it alone")
-                delay = transition = 0.0
-            values.append((delay, transition, measure.energy(data, vdd, load * 1e-12),
-                           measure.charge(data)))
+                for column, name in zip(columns, outputs):
+                    moved = max(abs(data[column] - data[column][0]))
+                    if moved > QUIET * vdd:
+                        raise measure.MeasureError(f"{what}: {name} moves {moved:.4g} V "
+                                                   "on an edge that should leave it alone")
+                values.append((0.0, 0.0, internal, measure.charge(data)))
             path.unlink()
         return {"values": values, "seconds": time.time() - started}
     except (CharError, measure.MeasureError) as error:
@@ -153,22 +161,30 @@ def tasks(cell, corner, netlist, build, pdk_root):
     quiet_grid = [(slew, deck.LOADS[REFERENCE[1]]) for slew in deck.SLEWS]
     found = []
 
-    # Arcs, one deck for each side state
+    # Arcs, one deck for each edge and side state, watching every output it moves
+    decks = {}
     for number, arc in enumerate(cell.arcs()):
         for index, side in enumerate(arc.sides):
-            name = f"{arc.pin}_{arc.pin_edge}_{arc.output}_{arc.output_edge}_{index}"
-            title = (f"{cell.name} {arc.pin} {arc.pin_edge} to {arc.output} {arc.output_edge}, "
-                     f"{logic.format_vector(side.vector)} {cell.node}={side.state}, {corner['name']}")
-            text = deck.edge_deck(cell.name, names, corner, pdk_root, netlist, side.vector,
-                                  side.state, levels(cell, side.vector, side.state), arc.pin,
-                                  arc.output, grid, title)
-            found.append(dict(base, kind="arc", key=(number, arc), folder=str(folder / name),
-                              deck=text, points=grid, pin=arc.pin, output=arc.output,
-                              input_rise=arc.pin_edge == "rise",
-                              output_rise=arc.output_edge == "rise"))
+            key = (arc.pin, arc.pin_edge, tuple(side.vector.values()), side.state)
+            decks.setdefault(key, (side, index, []))[2].append((number, arc))
+    for (pin, pin_edge, _, _), (side, index, members) in decks.items():
+        moved = [arc.output for _, arc in members]
+        name = "_".join([pin, pin_edge] + [f"{arc.output}_{arc.output_edge}" for _, arc in members]
+                        + [str(index)])
+        edges = ", ".join(f"{arc.output} {arc.output_edge}" for _, arc in members)
+        title = (f"{cell.name} {pin} {pin_edge} to {edges}, "
+                 f"{logic.format_vector(side.vector)} {cell.format_state(side.state)}, "
+                 f"{corner['name']}")
+        text = deck.edge_deck(cell.name, names, corner, pdk_root, netlist, side.vector,
+                              cell.levels(side.state), pin, moved, grid, title)
+        found.append(dict(base, kind="arc", key=[number for number, _ in members],
+                          arcs=[arc for _, arc in members], folder=str(folder / name),
+                          deck=text, points=grid, pin=pin, outputs=moved,
+                          input_rise=pin_edge == "rise",
+                          output_rise=[arc.output_edge == "rise" for _, arc in members]))
 
-    # Input edges that move no output
-    output = next(iter(cell.outputs))
+    # Input edges that move no output, every output watched
+    outputs = list(cell.outputs)
     for number, (vector, state, path) in enumerate(cell.stable()):
         for pin in cell.inputs:
             moved = dict(vector, **{pin: 1 - vector[pin]})
@@ -177,24 +193,21 @@ def tasks(cell, corner, netlist, build, pdk_root):
             edge = logic.edge(moved[pin])
             name = f"quiet_{pin}_{edge}_{number}"
             title = f"{cell.name} {pin} {edge} with no output edge, {corner['name']}"
-            text = deck.edge_deck(cell.name, names, corner, pdk_root, netlist, vector, state,
-                                  levels(cell, vector, state), pin, output, quiet_grid, title)
+            text = deck.edge_deck(cell.name, names, corner, pdk_root, netlist, vector,
+                                  cell.levels(state), pin, outputs, quiet_grid, title)
             found.append(dict(base, kind="quiet", key=(pin, edge), folder=str(folder / name),
-                              deck=text, points=quiet_grid, pin=pin, output=output))
+                              deck=text, points=quiet_grid, pin=pin, outputs=outputs))
 
     # Leakage of every stable state
     for number, (vector, state, path) in enumerate(cell.stable()):
         name = f"leakage_{number}"
-        title = f"{cell.name} leakage at {logic.format_vector(vector)} {cell.node}={state}, {corner['name']}"
-        text = deck.leakage_deck(cell.name, names, corner, pdk_root, netlist, vector, state,
-                                 levels(cell, vector, state), title)
+        title = (f"{cell.name} leakage at {logic.format_vector(vector)} "
+                 f"{cell.format_state(state)}, {corner['name']}")
+        text = deck.leakage_deck(cell.name, names, corner, pdk_root, netlist, vector,
+                                 cell.levels(state), title)
         found.append(dict(base, kind="leakage", key=(vector, state), folder=str(folder / name),
-                          deck=text, expect=cell.output(output, vector, state)))
+                          deck=text, expect=cell.output(outputs[0], vector, state)))
     return found
-
-
-def levels(cell, vector, state):
-    return {name: cell.output(name, vector, state) for name in cell.outputs}
 
 
 # ===========================================================================
@@ -226,8 +239,9 @@ def assemble(cell, corner, done, lef):
     arcs = {}
     for task, outcome in done:
         if task["kind"] == "arc":
-            number, arc = task["key"]
-            arcs.setdefault(number, (arc, []))[1].append(outcome["values"])
+            for member, (number, arc) in enumerate(zip(task["key"], task["arcs"])):
+                arcs.setdefault(number, (arc, []))[1].append(
+                    [point[member] for point in outcome["values"]])
     senses = {}
     for arc, _ in arcs.values():
         senses.setdefault((arc.pin, arc.output), []).append((arc.pin_edge, arc.output_edge))
@@ -260,12 +274,11 @@ def assemble(cell, corner, done, lef):
                                       for i in range(len(deck.SLEWS))]
         result["pins"][pin] = entry
 
-    output = next(iter(cell.outputs))
     for task, outcome in done:
         if task["kind"] == "leakage":
             vector, state = task["key"]
             literals = [pin if level else "!" + pin for pin, level in vector.items()]
-            literals.append(output if state else "!" + output)
+            literals += cell.literals(state)
             result["leakage"].append(("&".join(literals), outcome["values"][0] * 1e12))
     return result
 

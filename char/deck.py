@@ -36,10 +36,11 @@ def plan(slew, load):
 # Deck text
 # ===========================================================================
 
-def header(title, corner, pdk_root, netlist, cell, ports, vector, state, outputs):
+def header(title, corner, pdk_root, netlist, cell, ports, vector, levels):
     """Title, models, supplies, the cell and its inputs held at `vector`. The
-    held state is set by a nodeset on each output, so the run starts at the
-    stable state that the statetable gives and needs no setup sequence."""
+    held state is set by a nodeset on each output and on the internal nets of
+    `levels` (outputs, nets), so the run starts at the stable state that the
+    statetable gives and needs no setup sequence."""
     models = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "models",
                           "cornerMOSlv.lib")
     lines = [f"* {title}",
@@ -54,9 +55,12 @@ def header(title, corner, pdk_root, netlist, cell, ports, vector, state, outputs
              "Vvss VSS 0 0"]
     lines += [f"V{pin} {pin} 0 {level(bit)}" for pin, bit in vector.items()]
     lines.append(f"Xcell {' '.join(ports)} {cell}")
+    outputs, nets = levels
     for name, bit in outputs.items():
         lines.append(f"Cload_{name} {name} 0 {{cload}}")
         lines.append(f".nodeset v({name}) = {corner['vdd'] if bit else 0}")
+    for name, bit in nets.items():
+        lines.append(f".nodeset v(xcell.{name}) = {corner['vdd'] if bit else 0}")
     return lines
 
 
@@ -68,11 +72,11 @@ def control(lines):
     return lines + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
 
-def edge_deck(cell, ports, corner, pdk_root, netlist, vector, state, outputs, pin, output,
+def edge_deck(cell, ports, corner, pdk_root, netlist, vector, levels, pin, outputs,
               points, title):
     """One deck for an edge of `pin` from a stable state, looping over the
     (slew, load) points. Point N writes pointN.txt with the columns of vectors()."""
-    lines = header(title, corner, pdk_root, netlist, cell, ports, vector, state, outputs)
+    lines = header(title, corner, pdk_root, netlist, cell, ports, vector, levels)
     start, end = level(vector[pin]), level(1 - vector[pin])
     index = next(i for i, line in enumerate(lines) if line.startswith(f"V{pin} "))
     lines[index] = (f"V{pin} {pin} 0 PWL(0 {start} {LEAD}n {start} "
@@ -84,21 +88,22 @@ def edge_deck(cell, ports, corner, pdk_root, netlist, vector, state, outputs, pi
                   f"alterparam cload = {load}p",
                   "reset",
                   f"tran {step:.6g}n {stop:.6g}n 0 {step:.6g}n",
-                  f"wrdata point{number}.txt {' '.join(vectors(pin, output)[1:])}"]
+                  f"wrdata point{number}.txt {' '.join(vectors(pin, outputs)[1:])}"]
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
 
 
-def vectors(pin, output):
-    """Header of a point file: time, the pin, the output, the supply current
-    and the pin's source current."""
-    return ["time", f"v({pin})", f"v({output})", "i(vvdd)", f"i(v{pin})"]
+def vectors(pin, outputs):
+    """Header of a point file: time, the pin, the first output, the supply
+    current, the pin's source current and any further outputs."""
+    return (["time", f"v({pin})", f"v({outputs[0]})", "i(vvdd)", f"i(v{pin})"]
+            + [f"v({output})" for output in outputs[1:]])
 
 
-def leakage_deck(cell, ports, corner, pdk_root, netlist, vector, state, outputs, title):
+def leakage_deck(cell, ports, corner, pdk_root, netlist, vector, levels, title):
     """Operating point of one stable state: the first output's level and the
     power that every source gives, the inputs' gate leakage included."""
-    lines = control(header(title, corner, pdk_root, netlist, cell, ports, vector, state, outputs))
-    output = next(iter(outputs))
+    lines = control(header(title, corner, pdk_root, netlist, cell, ports, vector, levels))
+    output = next(iter(levels[0]))
     sources = ["vvdd"] + [f"v{pin.lower()}" for pin in vector]
     nodes = ["VDD"] + list(vector)
     drawn = " + ".join(f"v({node}) * i({source})" for node, source in zip(nodes, sources))

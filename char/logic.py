@@ -23,33 +23,45 @@ Side = collections.namedtuple("Side", "vector state path")
 # ===========================================================================
 
 class Cell:
-    def __init__(self, name, inputs, outputs, node, rows):
-        self.name, self.inputs, self.outputs, self.node = name, inputs, outputs, node
+    def __init__(self, name, inputs, outputs, nodes, rows, nodeset=None):
+        self.name, self.inputs, self.outputs, self.nodes = name, inputs, outputs, nodes
+        self.nodeset = dict(nodeset or {})
+        if not nodes or len(set(nodes)) != len(nodes):
+            raise CellError(f"{name}: internal nodes {nodes} must be given once each")
+        self.drive = {pin: self.literal(f"output {pin}", text) for pin, text in outputs.items()}
+        self.internal = {net: self.literal(f"nodeset {net}", text) for net, text in self.nodeset.items()}
         self.rows = [self.parse_row(text) for text in rows]
-        for pin, expression in outputs.items():
-            if expression != node:
-                raise CellError(f"{name}: output {pin} must follow the node {node}, "
-                                f"found '{expression}'")
         if not self.rows:
             raise CellError(f"{name}: the statetable has no rows")
 
         # Every vector and state, so that a contradiction no path reaches is still refused
         for vector in self.vectors():
-            for state in (0, 1):
+            for state in self.states():
                 self.next_state(vector, state)
+
+    def literal(self, what, text):
+        """(node index, inverted) of 'NODE' or '!NODE'."""
+        inverted = text.startswith("!")
+        node = text[1:] if inverted else text
+        if node not in self.nodes:
+            raise CellError(f"{self.name}: {what} must be an internal node or its inverse, "
+                            f"found '{text}'")
+        return self.nodes.index(node), inverted
 
     def parse_row(self, text):
         parts = [part.split() for part in text.split(":")]
-        if len(parts) != 3 or len(parts[1]) != 1 or len(parts[2]) != 1:
-            raise CellError(f"{self.name}: statetable row '{text}' is not 'inputs : current : next'")
-        inputs, (current,), (following,) = parts
+        count = len(self.nodes)
+        if len(parts) != 3 or len(parts[1]) != count or len(parts[2]) != count:
+            raise CellError(f"{self.name}: statetable row '{text}' is not 'inputs : current : next' "
+                            f"with {count} node{'s' if count > 1 else ''}")
+        inputs, current, following = parts
         if len(inputs) != len(self.inputs):
             raise CellError(f"{self.name}: statetable row '{text}' has {len(inputs)} inputs, "
                             f"the cell {len(self.inputs)}")
-        if any(symbol not in "HL-" for symbol in inputs) or current not in "HL-" \
-                or following not in ("H", "L", "N"):
+        if any(symbol not in "HL-" for symbol in inputs + current) \
+                or any(symbol not in ("H", "L", "N", "X") for symbol in following):
             raise CellError(f"{self.name}: statetable row '{text}' holds an unknown symbol")
-        return Row(tuple(inputs), current, following, text)
+        return Row(tuple(inputs), tuple(current), tuple(following), text)
 
     # -----------------------------------------------------------------------
     # Next state and outputs
@@ -60,7 +72,7 @@ class Cell:
         if len(found) != 1:
             what = "no row" if not found else "rows that disagree"
             raise CellError(f"{self.name}: {what} for {format_vector(vector)} with "
-                            f"{self.node}={state}")
+                            f"{self.format_state(state)}")
         return found.pop()
 
     def settle(self, vector, state):
@@ -68,15 +80,42 @@ class Cell:
             following = self.next_state(vector, state)
             if following == state:
                 return state
+            if "x" in following:
+                raise CellError(f"{self.name}: {format_vector(vector)} from "
+                                f"{self.format_state(state)} leaves a node unknown")
             state = following
         raise CellError(f"{self.name}: {format_vector(vector)} never settles")
 
     def output(self, pin, vector, state):
-        return state
+        index, inverted = self.drive[pin]
+        return 1 - state[index] if inverted else state[index]
+
+    def levels(self, state):
+        """0/1 level of each output pin and nodeset net in a state."""
+        return ({pin: self.output(pin, None, state) for pin in self.outputs},
+                {net: 1 - state[index] if inverted else state[index]
+                 for net, (index, inverted) in self.internal.items()})
+
+    def literals(self, state):
+        """Each node as a literal of the first output pin that it drives."""
+        found = []
+        for index, node in enumerate(self.nodes):
+            pins = [pin for pin, (driver, _) in self.drive.items() if driver == index]
+            if not pins:
+                raise CellError(f"{self.name}: node {node} drives no output")
+            level = self.output(pins[0], None, state)
+            found.append(pins[0] if level else "!" + pins[0])
+        return found
+
+    def format_state(self, state):
+        return " ".join(f"{node}={level}" for node, level in zip(self.nodes, state))
 
     def vectors(self):
         for levels in itertools.product((0, 1), repeat=len(self.inputs)):
             yield dict(zip(self.inputs, levels))
+
+    def states(self):
+        return itertools.product((0, 1), repeat=len(self.nodes))
 
     # -----------------------------------------------------------------------
     # Reachable stable states, each with its shortest path from power-up
@@ -84,9 +123,13 @@ class Cell:
 
     def start(self):
         for vector in self.vectors():
-            if self.settle(vector, 0) == self.settle(vector, 1):
-                return vector, self.settle(vector, 0)
-        raise CellError(f"{self.name}: no input vector sets {self.node} from any state")
+            try:
+                settled = {self.settle(vector, state) for state in self.states()}
+            except CellError:
+                continue
+            if len(settled) == 1:
+                return vector, settled.pop()
+        raise CellError(f"{self.name}: no input vector sets {' '.join(self.nodes)} from any state")
 
     def stable(self):
         vector, state = self.start()
@@ -120,14 +163,17 @@ class Cell:
 
 
 def following(rows, levels, state):
-    """Next states that the statetable rows matching these 0/1 input levels and
-    state give, as a set; N keeps the state and X gives 'x'."""
+    """Next states (tuples, one level per node) that the statetable rows matching
+    these 0/1 input levels and state tuple give, as a set; N keeps a node and X
+    gives 'x'."""
     found = set()
     for row in rows:
         entries, current, after = row[0], row[1], row[2]
         if all(entry == "-" or LEVEL[entry] == level for entry, level in zip(entries, levels)) \
-                and (current == "-" or LEVEL[current] == state):
-            found.add({"N": state, "X": "x"}.get(after, LEVEL.get(after)))
+                and all(symbol == "-" or LEVEL[symbol] == level
+                        for symbol, level in zip(current, state)):
+            found.add(tuple({"N": level, "X": "x"}.get(symbol, LEVEL.get(symbol))
+                            for symbol, level in zip(after, state)))
     return found
 
 
@@ -190,6 +236,6 @@ def load(path):
     try:
         table = data["statetable"]
         return Cell(path.stem, list(data["inputs"]), dict(data["outputs"]),
-                    table["node"], list(table["rows"]))
+                    list(table["nodes"]), list(table["rows"]), data.get("nodeset"))
     except KeyError as error:
         raise CellError(f"{path}: missing key {error}")

@@ -97,14 +97,14 @@ def integral(time, wave):
     return float(np.sum((wave[1:] + wave[:-1]) * np.diff(time)) / 2)
 
 
-def energy(data, vdd, cload):
+def energy(data, vdd, cload, outputs=("output",)):
     """Internal energy of an edge in joules: supply energy over the window less
-    the leakage before the edge and the charge that the supply put on the load.
-    The load term is C V times the output's own swing, so an output that is
-    still 1 % short of its rail costs no energy error."""
-    time, supply, out = data["time"], -data["supply"], data["output"]
+    the leakage before the edge and the charge that the supply put on each
+    output's load. The load term is C V times the output's own swing, so an
+    output that is still 1 % short of its rail costs no energy error."""
+    time, supply = data["time"], -data["supply"]
     drawn = vdd * (integral(time, supply) - supply[0] * (time[-1] - time[0]))
-    return drawn - max(0.0, cload * vdd * (out[-1] - out[0]))
+    return drawn - sum(max(0.0, cload * vdd * (data[name][-1] - data[name][0])) for name in outputs)
 
 
 def charge(data):

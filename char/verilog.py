@@ -62,22 +62,22 @@ def direction(pins, wanted):
 # ---------------------------------------------------------------------------
 
 def read_statetable(cell, pins):
-    """Inputs, internal node and rows of the cell's statetable, or None without one."""
+    """Inputs, internal nodes and rows of the cell's statetable, or None without one."""
     groups = cell.children("statetable")
     if not groups:
         return None
     what = f"{cell.args[0]} statetable"
     if len(groups) > 1 or len(groups[0].args) != 2:
-        raise LibertyError(f"{what}: one group of inputs and internal node expected")
+        raise LibertyError(f"{what}: one group of inputs and internal nodes expected")
     inputs, nodes = (argument.split() for argument in groups[0].args)
-    if len(nodes) != 1:
-        raise LibertyError(f"{what}: internal nodes {nodes}, one expected")
-    node = nodes[0]
+    if not nodes or len(set(nodes)) != len(nodes):
+        raise LibertyError(f"{what}: internal nodes {nodes}")
     for name in inputs:
         if name not in direction(pins, "input"):
             raise LibertyError(f"{what}: {name} is not an input pin")
-    if node in pins and pins[node].attributes["direction"] != "internal":
-        raise LibertyError(f"{what}: node {node} is also a port")
+    for node in nodes:
+        if node in pins and pins[node].attributes["direction"] != "internal":
+            raise LibertyError(f"{what}: node {node} is also a port")
 
     text = groups[0].attributes.get("table")
     if text is None:
@@ -85,20 +85,21 @@ def read_statetable(cell, pins):
     rows = []
     for number, row in enumerate(text.replace("\\", " ").split(","), 1):
         fields = [field.split() for field in row.split(":")]
-        if (len(fields) != 3 or len(fields[1]) != 1 or len(fields[2]) != 1
+        if (len(fields) != 3 or len(fields[1]) != len(nodes) or len(fields[2]) != len(nodes)
                 or not set(fields[0] + fields[1]) <= {"L", "H", "-"}
-                or fields[2][0] not in ("L", "H", "N", "X")):
+                or not set(fields[2]) <= {"L", "H", "N", "X"}):
             raise LibertyError(f"{what}: row {number} '{' '.join(row.split())}' does not read "
-                               f"as inputs of L H -, state of L H - and next state of L H N X")
+                               f"as inputs of L H -, state of L H - and next state of L H N X "
+                               f"for {len(nodes)} node{'s' if len(nodes) > 1 else ''}")
         if len(fields[0]) != len(inputs):
             raise LibertyError(f"{what}: row {number} has {len(fields[0])} input entries "
                                f"for {len(inputs)} inputs")
-        rows.append((fields[0], fields[1][0], fields[2][0]))
-    return inputs, node, rows
+        rows.append((fields[0], tuple(fields[1]), tuple(fields[2])))
+    return inputs, nodes, rows
 
 
 def next_state(rows, levels, state, what):
-    """Next state for 0/1 inputs and state; 'x' where a row gives X."""
+    """Next state tuple for 0/1 inputs and state tuple; 'x' where a row gives X."""
     found = following(rows, levels, state)
     if len(found) != 1:
         raise LibertyError(f"{what}: {len(found)} next states for inputs {levels} "
@@ -106,13 +107,19 @@ def next_state(rows, levels, state, what):
     return found.pop()
 
 
-def udp_table(rows, count, what):
-    """Every 0/1/x combination of inputs and state, with the next state all resolutions share."""
+def udp_table(rows, count, nodes, node, what):
+    """Every 0/1/x combination of the inputs, the other nodes and the node's own
+    state, with the node's next state where every resolution of x agrees."""
     table = []
-    for combination in itertools.product("01x", repeat=count + 1):
+    others = [index for index in range(len(nodes)) if index != node]
+    for combination in itertools.product("01x", repeat=count + len(nodes)):
         choices = [(0, 1) if value == "x" else (int(value),) for value in combination]
-        results = {str(next_state(rows, resolved[:-1], resolved[-1], what))
-                   for resolved in itertools.product(*choices)}
+        results = set()
+        for resolved in itertools.product(*choices):
+            state = [None] * len(nodes)
+            for index, level in zip(others + [node], resolved[count:]):
+                state[index] = level
+            results.add(str(next_state(rows, resolved[:count], tuple(state), what)[node]))
         table.append((combination, results.pop() if len(results) == 1 else "x"))
     return table
 
@@ -208,17 +215,21 @@ def schematic_ports(path, name):
     raise ModelError(f"{path}: no .subckt {name}")
 
 
-def primitive(name, state):
-    inputs, node, rows = state
-    widths = [len(pin) for pin in inputs] + [len(node)]
-    lines = [f"primitive {name}_STATE ({node}, {', '.join(inputs)});",
-             f"  output {node};",
-             f"  reg    {node};",
-             f"  input  {', '.join(inputs)};",
+def primitive(name, state, node):
+    """Sequential UDP of one internal node; the other nodes are among its inputs."""
+    inputs, nodes, rows = state
+    others = [other for other in nodes if other != nodes[node]]
+    title = f"{name}_STATE" if len(nodes) == 1 else f"{name}_{nodes[node]}"
+    own = nodes[node]
+    widths = [len(pin) for pin in inputs + others] + [len(own)]
+    lines = [f"primitive {title} ({own}, {', '.join(inputs + others)});",
+             f"  output {own};",
+             f"  reg    {own};",
+             f"  input  {', '.join(inputs + others)};",
              "",
              "  table",
-             "  // " + " ".join(inputs) + f" : {node} : {node}"]
-    for combination, following in udp_table(rows, len(inputs), f"{name} statetable"):
+             "  // " + " ".join(inputs + others) + f" : {own} : {own}"]
+    for combination, following in udp_table(rows, len(inputs), nodes, node, f"{name} statetable"):
         entries = [value.ljust(width) for value, width in zip(combination, widths)]
         lines.append("     " + " ".join(entries[:-1]) + f" : {entries[-1]} : {following};")
     return lines + ["  endtable", "endprimitive", ""]
@@ -226,7 +237,7 @@ def primitive(name, state):
 
 def functions(name, pins, inputs, outputs, state):
     """Output drivers, and the inputs each output depends on."""
-    node = state[1] if state else None
+    nodes = state[1] if state else []
     lines, supports = [], {}
     for output in outputs:
         what = f"{name} pin {output}"
@@ -234,14 +245,13 @@ def functions(name, pins, inputs, outputs, state):
         function = attributes.get("state_function", attributes.get("function"))
         if function is None:
             raise LibertyError(f"{what} has no function or state_function")
-        if function.strip() == node:
-            lines.append(f"  buf ({output}, {node});")
+        if function.strip() in nodes:
+            lines.append(f"  buf ({output}, {function.strip()});")
         else:
-            names = inputs + ([node] if node else [])
-            lines.append(f"  assign {output} = {verilog_expression(function, names, what)};")
+            lines.append(f"  assign {output} = {verilog_expression(function, inputs + nodes, what)};")
         named = set(NAME.findall(function))
         supports[output] = [pin for pin in inputs
-                            if pin in named or (node in named and pin in state[0])]
+                            if pin in named or (named & set(nodes) and pin in state[0])]
     return lines, supports
 
 
@@ -300,13 +310,19 @@ def model(liberty, schematic):
              "",
              "`celldefine"]
     if state:
-        lines += primitive(name, state)
+        for node in range(len(state[1])):
+            lines += primitive(name, state, node)
     lines += [f"module {name} ({', '.join(ports)});",
               f"  input  {', '.join(inputs)};",
               f"  output {', '.join(outputs)};"]
-    if state:
-        lines += [f"  wire   {state[1]};", "",
-                  f"  {name}_STATE state ({state[1]}, {', '.join(state[0])});"]
+    if state and len(state[1]) == 1:
+        lines += [f"  wire   {state[1][0]};", "",
+                  f"  {name}_STATE state ({state[1][0]}, {', '.join(state[0])});"]
+    elif state:
+        lines += [f"  wire   {', '.join(state[1])};", ""]
+        for node in state[1]:
+            others = [other for other in state[1] if other != node]
+            lines.append(f"  {name}_{node} state_{node} ({node}, {', '.join(state[0] + others)});")
     else:
         lines.append("")
     lines += drivers

@@ -129,16 +129,17 @@ def liberty(cell, corner, result):
         out.close()
 
     inputs = " ".join(cell.inputs)
-    out.open(f'statetable ("{inputs}", "{cell.node}")')
+    out.open(f'statetable ("{inputs}", "{" ".join(cell.nodes)}")')
     rows = [row_text.text for row_text in cell.rows]
     out.line('table : "' + rows[0] + (" ,\\" if len(rows) > 1 else '";'))
     for index, text in enumerate(rows[1:], 1):
         out.line("         " + text + (" ,\\" if index < len(rows) - 1 else '";'))
     out.close()
-    out.open(f"pin ({cell.node})")
-    out.attribute("direction", "internal", quoted=True)
-    out.attribute("internal_node", cell.node, quoted=True)
-    out.close()
+    for node in cell.nodes:
+        out.open(f"pin ({node})")
+        out.attribute("direction", "internal", quoted=True)
+        out.attribute("internal_node", node, quoted=True)
+        out.close()
 
     for name, expression in cell.outputs.items():
         out.open(f"pin ({name})")

@@ -91,22 +91,31 @@ other Metal1 and Metal2 shape as an obstruction.
 
 The two central cells drawn so far are listed below with the channel plan of each.
 
-+----------------+-------+-------------------------------------------------------------------+
-| cell           | width | channel plan                                                      |
-+================+=======+===================================================================+
-| hoshake_ac2p_1 | 10    | Columns A, A, P, P, Q, X, X (output inverter). A, P and the       |
-|                | sites | inverter are two fingers each, and the first P column has no PMOS |
-|                |       | device. The n1 link across the VSS column, the X run and the Q    |
-|                |       | feedback use the channel. n1 crosses the X column on one short    |
-|                |       | Metal2 bar, because X runs straight up from its NMOS contact.     |
-+----------------+-------+-------------------------------------------------------------------+
-| hoshake_c2r_1  | 11    | Columns X (output inverter), RESET_B, RESET_B, B, A, Q, B, A. The |
-|                | sites | RESET_B foot is two fingers joined by a poly bridge, and the      |
-|                |       | second finger has no PMOS device. f, Q, A, B and X run on Metal1  |
-|                |       | tracks. n2 and the X drain cross them on two short Metal2 pieces, |
-|                |       | because in any single row an n2 contact lies between two f        |
-|                |       | contacts.                                                         |
-+----------------+-------+-------------------------------------------------------------------+
++------------------+-------+-------------------------------------------------------------------+
+| cell             | width | channel plan                                                      |
++==================+=======+===================================================================+
+| hoshake_ac2p_1   | 10    | Columns A, A, P, P, Q, X, X (output inverter). A, P and the       |
+|                  | sites | inverter are two fingers each, and the first P column has no PMOS |
+|                  |       | device. The n1 link across the VSS column, the X run and the Q    |
+|                  |       | feedback use the channel. n1 crosses the X column on one short    |
+|                  |       | Metal2 bar, because X runs straight up from its NMOS contact.     |
++------------------+-------+-------------------------------------------------------------------+
+| hoshake_c2r_1    | 11    | Columns X (output inverter), RESET_B, RESET_B, B, A, Q, B, A. The |
+|                  | sites | RESET_B foot is two fingers joined by a poly bridge, and the      |
+|                  |       | second finger has no PMOS device. f, Q, A, B and X run on Metal1  |
+|                  |       | tracks. n2 and the X drain cross them on two short Metal2 pieces, |
+|                  |       | because in any single row an n2 contact lies between two f        |
+|                  |       | contacts.                                                         |
++------------------+-------+-------------------------------------------------------------------+
+| hoshake_mutex2_1 | 9     | Columns n1 (G1 filter), n1, R2, R1, n2, n2 (G2 filter), mirrored  |
+|                  | sites | about a split column with n2 on its left and n1 on its right.     |
+|                  |       | Each latch node rings its own half on Metal1, above the VSS       |
+|                  |       | contacts and below the VDD contacts, so the VSS columns keep one  |
+|                  |       | contact and the VDD columns two. The other node enters the ring   |
+|                  |       | through its open side to reach its gate pad, so no Metal2 is      |
+|                  |       | needed. The G1 filter PMOS shares the n2 diffusion d1 with a      |
+|                  |       | latch PMOS, and splitting that column cuts the filter node.       |
++------------------+-------+-------------------------------------------------------------------+
 
 Both cells use Metal2 inside the cell only where no Metal1 route was found, and their LEF
 abstracts declare it as obstruction. The strips of both cells reach the kit's limits. The

@@ -225,13 +225,14 @@ def stand_in(tmp_path, monkeypatch):
     (kit / ".spiceinit").write_text("")
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
 
-    def make(body):
+    def make(body, outputs=("Q",), rises=(True,), kind="arc"):
         script = folder / "ngspice"
         script.write_text(f"#!/bin/sh\n{body}\n")
         script.chmod(0o755)
-        return {"kind": "arc", "folder": str(tmp_path / "run"), "deck": "* stand-in\n.end\n",
+        return {"kind": kind, "folder": str(tmp_path / "run"), "deck": "* stand-in\n.end\n",
                 "pdk_root": str(tmp_path / "pdk"), "vdd": VDD, "points": [(SLEW, LOAD)],
-                "pin": "A", "output": "Q", "input_rise": True, "output_rise": True}
+                "pin": "A", "outputs": list(outputs), "input_rise": True,
+                "output_rise": list(rises)}
     return make
 
 
@@ -257,8 +258,35 @@ def test_run_reports_an_error(stand_in, body, message):
 def test_run_returns_values(stand_in):
     outcome = characterise.run(stand_in(GOOD))
     assert "error" not in outcome
-    assert outcome["values"] == [pytest.approx((0.25 * NS, 0.12 * NS, 50.304e-15, 5e-15),
-                                               rel=1e-9, abs=0)]
+    assert outcome["values"] == [[pytest.approx((0.25 * NS, 0.12 * NS, 50.304e-15, 5e-15),
+                                                rel=1e-9, abs=0)]]
+
+
+# point_two.txt: point_rise.txt with a second output QN falling from 0.3 to
+# 0.6 ns (50 % at 0.45 ns, 80 % to 20 % from 0.36 to 0.54 ns) and the supply
+# back at leakage from 0.6 ns. Supply 60 fC above leakage is 72 fJ, less
+# 33.696 fJ on Q's load (QN's discharges), so both edges share 38.304 fJ.
+TWO = f"cp {CASES / 'point_two.txt'} point0.txt"
+
+
+def test_run_measures_every_output_of_an_edge(stand_in):
+    outcome = characterise.run(stand_in(TWO, outputs=("Q", "QN"), rises=(True, False)))
+    assert "error" not in outcome
+    q, qn = outcome["values"][0]
+    assert q == pytest.approx((0.25 * NS, 0.12 * NS, 19.152e-15, 5e-15), rel=1e-9, abs=0)
+    assert qn == pytest.approx((0.30 * NS, 0.18 * NS, 19.152e-15, 5e-15), rel=1e-9, abs=0)
+
+
+def test_run_refuses_a_swapped_edge_of_the_second_output(stand_in):
+    outcome = characterise.run(stand_in(TWO, outputs=("Q", "QN"), rises=(True, True)))
+    assert "values" not in outcome and "starts at" in outcome["error"]
+
+
+# point_quiet_two.txt: Q stays low while QN falls
+def test_quiet_run_refuses_a_moving_second_output(stand_in):
+    body = f"cp {CASES / 'point_quiet_two.txt'} point0.txt"
+    outcome = characterise.run(stand_in(body, outputs=("Q", "QN"), rises=(), kind="quiet"))
+    assert "values" not in outcome and "QN moves" in outcome["error"]
 
 
 def test_run_without_ngspice(stand_in, tmp_path, monkeypatch):
@@ -277,6 +305,9 @@ def test_run_without_ngspice(stand_in, tmp_path, monkeypatch):
     ("cell_unknown_symbol.toml", "unknown symbol"),
     ("cell_disagree.toml",       "rows that disagree for A=1 P=0"),
     ("cell_no_row.toml",         "no row for A=1 P=0"),
+    ("cell_node_count.toml",     "with 2 nodes"),
+    ("cell_output_literal.toml", "output QN must be an internal node"),
+    ("cell_mutex_both.toml",     "rows that disagree for R1=1 R2=1 with IQ1=1 IQ2=1"),
 ])
 def test_cell_refused(case, message):
     with pytest.raises(logic.CellError, match=message):
@@ -305,22 +336,51 @@ def test_when(pins, vectors, expected):
     assert logic.when(pins, vectors) == expected
 
 
-# Arc: side states as the other inputs' vector and IQ before the edge
+# Arc: side states as the other inputs' vector and the nodes before the edge
+def hbctl_arcs(q_arcs):
+    """ROUT and AIN follow the core node, EN is its inverse."""
+    other = {"rise": "fall", "fall": "rise"}
+    found = {}
+    for (pin, edge, q_edge), sides in q_arcs.items():
+        found[(pin, edge, "ROUT", q_edge)] = sides
+        found[(pin, edge, "AIN", q_edge)] = sides
+        found[(pin, edge, "EN", other[q_edge])] = sides
+    return found
+
+
 ARCS = {
     "hoshake_c2r_1": {
-        ("A", "rise", "Q", "rise"):       [("A=0 B=1 RESET_B=1", 0)],
-        ("A", "fall", "Q", "fall"):       [("A=1 B=0 RESET_B=1", 1)],
-        ("B", "rise", "Q", "rise"):       [("A=1 B=0 RESET_B=1", 0)],
-        ("B", "fall", "Q", "fall"):       [("A=0 B=1 RESET_B=1", 1)],
-        ("RESET_B", "rise", "Q", "rise"): [("A=1 B=1 RESET_B=0", 0)],
-        ("RESET_B", "fall", "Q", "fall"): [("A=0 B=1 RESET_B=1", 1), ("A=1 B=0 RESET_B=1", 1),
-                                           ("A=1 B=1 RESET_B=1", 1)],
+        ("A", "rise", "Q", "rise"):       [("A=0 B=1 RESET_B=1", "IQ=0")],
+        ("A", "fall", "Q", "fall"):       [("A=1 B=0 RESET_B=1", "IQ=1")],
+        ("B", "rise", "Q", "rise"):       [("A=1 B=0 RESET_B=1", "IQ=0")],
+        ("B", "fall", "Q", "fall"):       [("A=0 B=1 RESET_B=1", "IQ=1")],
+        ("RESET_B", "rise", "Q", "rise"): [("A=1 B=1 RESET_B=0", "IQ=0")],
+        ("RESET_B", "fall", "Q", "fall"): [("A=0 B=1 RESET_B=1", "IQ=1"), ("A=1 B=0 RESET_B=1", "IQ=1"),
+                                           ("A=1 B=1 RESET_B=1", "IQ=1")],
     },
     "hoshake_ac2p_1": {
-        ("A", "rise", "Q", "rise"): [("A=0 P=1", 0)],
-        ("A", "fall", "Q", "fall"): [("A=1 P=0", 1), ("A=1 P=1", 1)],
-        ("P", "rise", "Q", "rise"): [("A=1 P=0", 0)],
+        ("A", "rise", "Q", "rise"): [("A=0 P=1", "IQ=0")],
+        ("A", "fall", "Q", "fall"): [("A=1 P=0", "IQ=1"), ("A=1 P=1", "IQ=1")],
+        ("P", "rise", "Q", "rise"): [("A=1 P=0", "IQ=0")],
     },
+    "hoshake_mutex2_1": {
+        ("R1", "rise", "G1", "rise"): [("R1=0 R2=0", "IQ1=0 IQ2=0")],
+        ("R1", "fall", "G1", "fall"): [("R1=1 R2=0", "IQ1=1 IQ2=0"), ("R1=1 R2=1", "IQ1=1 IQ2=0")],
+        ("R1", "fall", "G2", "rise"): [("R1=1 R2=1", "IQ1=1 IQ2=0")],
+        ("R2", "rise", "G2", "rise"): [("R1=0 R2=0", "IQ1=0 IQ2=0")],
+        ("R2", "fall", "G2", "fall"): [("R1=0 R2=1", "IQ1=0 IQ2=1"), ("R1=1 R2=1", "IQ1=0 IQ2=1")],
+        ("R2", "fall", "G1", "rise"): [("R1=1 R2=1", "IQ1=0 IQ2=1")],
+    },
+    "hoshake_hbctl_1": hbctl_arcs({
+        ("RIN", "rise", "rise"):     [("RIN=0 AOUT=0 RESET_B=1", "IQ=0")],
+        ("RIN", "fall", "fall"):     [("RIN=1 AOUT=1 RESET_B=1", "IQ=1")],
+        ("AOUT", "fall", "rise"):    [("RIN=1 AOUT=1 RESET_B=1", "IQ=0")],
+        ("AOUT", "rise", "fall"):    [("RIN=0 AOUT=0 RESET_B=1", "IQ=1")],
+        ("RESET_B", "rise", "rise"): [("RIN=1 AOUT=0 RESET_B=0", "IQ=0")],
+        ("RESET_B", "fall", "fall"): [("RIN=0 AOUT=0 RESET_B=1", "IQ=1"),
+                                      ("RIN=1 AOUT=0 RESET_B=1", "IQ=1"),
+                                      ("RIN=1 AOUT=1 RESET_B=1", "IQ=1")],
+    }),
 }
 
 
@@ -328,7 +388,8 @@ ARCS = {
 def test_arcs(name):
     cell = logic.load(ROOT / "char" / "cells" / f"{name}.toml")
     found = {(arc.pin, arc.pin_edge, arc.output, arc.output_edge):
-             sorted((logic.format_vector(side.vector), side.state) for side in arc.sides)
+             sorted((logic.format_vector(side.vector), cell.format_state(side.state))
+                    for side in arc.sides)
              for arc in cell.arcs()}
     assert found == ARCS[name]
 
@@ -446,7 +507,7 @@ def test_every_cell_and_corner_has_a_library():
     config = tomllib.loads((ROOT / CONFIG).read_text())
     expected = {ROOT / "lib" / corner["name"] / f"{cell}.lib"
                 for corner in config["corner"] for cell in config["library"]["cells"]}
-    assert len(expected) == 4 and set(LIBRARIES) == expected
+    assert len(expected) == 6 and set(LIBRARIES) == expected
 
 
 @pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: f"{path.parent.name}/{path.stem}")

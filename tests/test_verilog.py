@@ -387,3 +387,39 @@ def test_schematic_continuation(tmp_path):
     run, out = generate(tmp_path, C2R, spice=spice)
     assert run.returncode == 0, run.stderr
     assert "module hoshake_c2r_1 (A, B, RESET_B, Q);" in out.read_text()
+
+
+# ---------------------------------------------------------------------------
+# Two internal nodes: the mutex model, one UDP for each grant
+# ---------------------------------------------------------------------------
+
+MUTEX = "hoshake_mutex2_1"
+
+# Each step sets R1 and R2 together, then G1 G2 are read
+MUTEX_STEPS = [
+    ("00", "00"), ("10", "10"), ("11", "10"), ("01", "01"), ("11", "01"),
+    ("10", "10"), ("00", "00"), ("01", "01"), ("00", "00"), ("11", "xx"),
+]
+
+
+def test_mutex_model_grants_one_request(tmp_path):
+    iverilog = shutil.which("iverilog")
+    if iverilog is None or not (Path(iverilog).parent / "vvp").is_file():
+        pytest.fail("iverilog and vvp are not on PATH, the model cannot be simulated")
+    liberty = (ROOT / "lib" / "typ_1p20V_25C" / f"{MUTEX}.lib").read_text()
+    text = model(tmp_path, MUTEX, liberty)
+    assert text.count("primitive ") == 2 and f"{MUTEX}_IQ1 state_IQ1 (IQ1, R1, R2, IQ2);" in text
+
+    lines = ["`timescale 1ns/1ps", "module bench;", "  reg R1, R2;", "  wire G1, G2;",
+             f"  {MUTEX} dut (.R1(R1), .R2(R2), .G1(G1), .G2(G2));", "  initial begin"]
+    for requests, _ in MUTEX_STEPS:
+        lines += [f"    {{R1, R2}} = 2'b{requests};", f'    #{STEP_NS} $display("%b%b", G1, G2);']
+    lines += ["    $finish;", "  end", "endmodule", ""]
+    (tmp_path / "model.v").write_text(text)
+    (tmp_path / "bench.v").write_text("\n".join(lines))
+    subprocess.run([iverilog, "-gspecify", "-o", str(tmp_path / "bench.vvp"),
+                    str(tmp_path / "bench.v"), str(tmp_path / "model.v")], check=True)
+    run = subprocess.run([Path(iverilog).parent / "vvp", "-n", str(tmp_path / "bench.vvp")],
+                         capture_output=True, text=True, check=True)
+    grants = [line for line in run.stdout.splitlines() if re.fullmatch(r"[01xz]{2}", line)]
+    assert grants == [expected for _, expected in MUTEX_STEPS], run.stdout

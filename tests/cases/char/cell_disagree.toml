@@ -5,7 +5,7 @@ inputs  = ["A", "P"]
 outputs = { Q = "IQ" }
 
 [statetable]
-node = "IQ"
+nodes = ["IQ"]
 rows = [
   "L - : - : L",
   "H H : - : H",

@@ -7,7 +7,7 @@ inputs  = ["A", "B", "C"]
 outputs = { Q = "IQ" }
 
 [statetable]
-node = "IQ"
+nodes = ["IQ"]
 rows = [
   "L - - : - : L",
   "- L - : - : L",

@@ -4,7 +4,7 @@
 inputs = ["A", "P"]
 
 [statetable]
-node = "IQ"
+nodes = ["IQ"]
 rows = [
   "L - : - : L",
   "H H : - : H",
