@@ -5,7 +5,7 @@ export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 PYTHON   ?= python3
-CELLS    ?= hoshake_c2r_1 hoshake_ac2p_1 hoshake_mutex2_1
+CELLS    ?= hoshake_c2r_1 hoshake_ac2p_1 hoshake_mutex2_1 hoshake_hbctl_1
 BUILD    := build
 GEN      := $(BUILD)/geometry/hoshake-gen
 TEMPLATE := cells/template.json

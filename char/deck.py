@@ -13,6 +13,9 @@ FULL_RAMP = 1 / 0.6
 # Time before the measured edge starts, ns
 LEAD = 0.02
 
+# Time after the input ramp for the cell's own stages, in ns
+SETTLE = 0.3
+
 SUPPLIES = ("VDD", "VSS")
 
 
@@ -20,14 +23,14 @@ SUPPLIES = ("VDD", "VSS")
 # Time plan of one point
 # ===========================================================================
 
-def plan(slew, load):
+def plan(slew, load, settle=SETTLE):
     """Run length and largest step in ns. The step is a fifth of a rough output
     transition at this load. With 10 ps steps a 15 ps output edge read 13 %
     slow, and a fifth keeps delay, transition and energy within 0.6 % of a
     run with steps four times finer (c2r, A rising, tt 1.2 V)."""
     ramp = slew * FULL_RAMP
     transition = 0.015 + 2.5 * load
-    stop = LEAD + ramp + 0.3 + 25.0 * load
+    stop = LEAD + ramp + settle + 25.0 * load
     step = min(max(transition / 5, 0.002), 0.02)
     return stop, step
 
@@ -73,7 +76,7 @@ def control(lines):
 
 
 def edge_deck(cell, ports, corner, pdk_root, netlist, vector, levels, pin, outputs,
-              points, title):
+              points, title, settle=SETTLE):
     """One deck for an edge of `pin` from a stable state, looping over the
     (slew, load) points. Point N writes pointN.txt with the columns of vectors()."""
     lines = header(title, corner, pdk_root, netlist, cell, ports, vector, levels)
@@ -83,7 +86,7 @@ def edge_deck(cell, ports, corner, pdk_root, netlist, vector, levels, pin, outpu
                     f"{{{LEAD}n+slew*{FULL_RAMP:.10g}}} {end})")
     lines = control(lines)
     for number, (slew, load) in enumerate(points):
-        stop, step = plan(slew, load)
+        stop, step = plan(slew, load, settle)
         lines += [f"alterparam slew = {slew}n",
                   f"alterparam cload = {load}p",
                   "reset",

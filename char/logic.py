@@ -23,9 +23,10 @@ Side = collections.namedtuple("Side", "vector state path")
 # ===========================================================================
 
 class Cell:
-    def __init__(self, name, inputs, outputs, nodes, rows, nodeset=None):
+    def __init__(self, name, inputs, outputs, nodes, rows, nodeset=None, settle=None):
         self.name, self.inputs, self.outputs, self.nodes = name, inputs, outputs, nodes
         self.nodeset = dict(nodeset or {})
+        self.settle_ns = settle
         if not nodes or len(set(nodes)) != len(nodes):
             raise CellError(f"{name}: internal nodes {nodes} must be given once each")
         self.drive = {pin: self.literal(f"output {pin}", text) for pin, text in outputs.items()}
@@ -236,6 +237,7 @@ def load(path):
     try:
         table = data["statetable"]
         return Cell(path.stem, list(data["inputs"]), dict(data["outputs"]),
-                    list(table["nodes"]), list(table["rows"]), data.get("nodeset"))
+                    list(table["nodes"]), list(table["rows"]), data.get("nodeset"),
+                    data.get("settle_ns"))
     except KeyError as error:
         raise CellError(f"{path}: missing key {error}")

@@ -277,14 +277,31 @@ def kit_liberty():
 NAND3 = "sg13g2_nand3_1"
 O21AI = "sg13g2_o21ai_1"
 INV   = "sg13g2_inv_1"
+INV2  = "sg13g2_inv_2"
+BUF   = "sg13g2_buf_1"
 
-Composite = collections.namedtuple("Composite", "instances output arcs")
+Composite = collections.namedtuple("Composite", "instances outputs arcs")
 BenchArc = collections.namedtuple("BenchArc", "edge routes levels")
+
+# hbctl arcs up to qk, each carried on through every output stage
+HBCTL_CORE = {
+    "rin_rise":  BenchArc("rise", [["n1.A", "q.A"]], {"an": 1, "rb": 1, "n2k": 1, "n3k": 1}),
+    "rin_fall":  BenchArc("fall", [["n2.A", "q.B"]], {"qk": 1, "rb": 1, "n1k": 1, "n3k": 1}),
+    "aout_fall": BenchArc("fall", [["an.A", "n1.B", "q.A"]],
+                          {"rin": 1, "rb": 1, "n2k": 1, "n3k": 1}),
+    "aout_rise": BenchArc("rise", [["an.A", "n3.A", "q.C"]],
+                          {"qk": 1, "rb": 1, "n1k": 1, "n2k": 1}),
+    "reset":     BenchArc("fall", [["n1.C", "q.A"], ["n2.C", "q.B"], ["n3.C", "q.C"]],
+                          {"rin": 1, "an": 1, "qk": 1, "n1k": 1, "n2k": 1, "n3k": 1}),
+    "release":   BenchArc("rise", [["n1.C", "q.A"]], {"rin": 1, "an": 1, "n2k": 1, "n3k": 1}),
+}
+HBCTL_STAGES = {"rout": "ro.A", "ain": "ai.A", "en": "en.A"}
 
 # Instance pins follow the deck lines, output first. Levels are the side
 # inputs held while the edge passes. At reset all three first-level nand3
 # switch together through pin C, so each of the three routes is summed and
-# the latest taken, with the other two outputs already high.
+# the latest taken, with the other two outputs already high. An arc ends on
+# the output net of its routes, which all end on one of the outputs.
 COMPOSITES = {
     "compare_c2r": Composite(
         instances={
@@ -293,7 +310,7 @@ COMPOSITES = {
             "n3": (NAND3, {"Y": "n3k", "A": "b",   "B": "qk",  "C": "rb"}),
             "q":  (NAND3, {"Y": "qk",  "A": "n1k", "B": "n2k", "C": "n3k"}),
         },
-        output="qk",
+        outputs=("qk",),
         arcs={
             "a_rise":  BenchArc("rise", [["n1.A", "q.A"]], {"b": 1, "rb": 1, "n2k": 1, "n3k": 1}),
             "a_fall":  BenchArc("fall", [["n2.A", "q.B"]], {"qk": 1, "rb": 1, "n1k": 1, "n3k": 1}),
@@ -308,22 +325,37 @@ COMPOSITES = {
             "o21": (O21AI, {"Y": "xk", "A1": "p", "A2": "qk", "B1": "a"}),
             "inv": (INV,   {"Y": "qk", "A": "xk"}),
         },
-        output="qk",
+        outputs=("qk",),
         arcs={
             "a_rise":    BenchArc("rise", [["o21.B1", "inv.A"]], {"p": 1, "qk": 0}),
             "a_fall_p1": BenchArc("fall", [["o21.B1", "inv.A"]], {"p": 1, "qk": 1}),
             "p_rise":    BenchArc("rise", [["o21.A1", "inv.A"]], {"a": 1, "qk": 0}),
             "a_fall_p0": BenchArc("fall", [["o21.B1", "inv.A"]], {"p": 0, "qk": 1}),
         }),
+    "compare_hbctl": Composite(
+        instances={
+            "an": (INV,   {"Y": "an",    "A": "aout"}),
+            "n1": (NAND3, {"Y": "n1k",   "A": "rin", "B": "an",  "C": "rb"}),
+            "n2": (NAND3, {"Y": "n2k",   "A": "rin", "B": "qk",  "C": "rb"}),
+            "n3": (NAND3, {"Y": "n3k",   "A": "an",  "B": "qk",  "C": "rb"}),
+            "q":  (NAND3, {"Y": "qk",    "A": "n1k", "B": "n2k", "C": "n3k"}),
+            "ro": (BUF,   {"X": "routk", "A": "qk"}),
+            "ai": (BUF,   {"X": "aink",  "A": "qk"}),
+            "en": (INV2,  {"Y": "enk",   "A": "qk"}),
+        },
+        outputs=("routk", "aink", "enk"),
+        arcs={f"{core}_{output}": BenchArc(path.edge, [route + [stage] for route in path.routes],
+                                           path.levels)
+              for core, path in HBCTL_CORE.items() for output, stage in HBCTL_STAGES.items()}),
 }
 
 
-Stimulus = collections.namedtuple("Stimulus", "levels edges window cycles")
+Stimulus = collections.namedtuple("Stimulus", "levels edges window trim cycles")
 
 # Levels of every net at time 0, and the edges of the ideal sources in units
 # of tev, as in the PWL lines of the decks. The window runs from its first
-# time to one kit inverter delay before its second, as the charge measures of
-# the decks do.
+# time to trim kit inverter delays before its second, as the charge measures
+# of the decks do.
 STIMULI = {
     "compare_c2r": Stimulus(
         levels={"a": 0, "b": 0, "rb": 0, "n1k": 1, "n2k": 1, "n3k": 1, "qk": 0},
@@ -335,6 +367,7 @@ STIMULI = {
             "rb": ((1, "rise"), (12, "fall"), (13, "rise")),
         },
         window=(2, 10),
+        trim=1,
         cycles=2),
     "compare_ac2p": Stimulus(
         levels={"a": 0, "p": 0, "xk": 1, "qk": 0},
@@ -343,6 +376,19 @@ STIMULI = {
             "p": ((1, "rise"), (4, "fall"), (6, "rise"), (7, "fall")),
         },
         window=(1, 9),
+        trim=1,
+        cycles=2),
+    "compare_hbctl": Stimulus(
+        levels={"rin": 0, "aout": 0, "rb": 0, "an": 1, "n1k": 1, "n2k": 1, "n3k": 1, "qk": 0,
+                "routk": 0, "aink": 0, "enk": 1},
+        edges={
+            "rin":  ((2, "rise"), (4, "fall"), (5, "rise"), (7, "fall"), (10, "rise"),
+                     (13, "fall")),
+            "aout": ((3, "rise"), (6, "fall"), (8, "rise"), (9, "fall")),
+            "rb":   ((1, "rise"), (11, "fall"), (12, "rise")),
+        },
+        window=(1.5, 9.5),
+        trim=0,
         cycles=2),
 }
 
@@ -367,9 +413,12 @@ def pin_load(library, composite, net, edge):
 
 
 def net_load(library, composite, net, edge):
-    """Input pins on a net for that edge, plus the bench load at the output."""
-    return pin_load(library, composite, net, edge) + (CLOAD_PF if net == composite.output
+    """Input pins on a net for that edge, plus the bench load on an output."""
+    return pin_load(library, composite, net, edge) + (CLOAD_PF if net in composite.outputs
                                                       else 0.0)
+
+
+Stage = collections.namedtuple("Stage", "hop net edge load delay slew")
 
 
 def route_delay(library, composite, route, edge, levels, slew=RAMP_NS, swapped=()):
@@ -378,6 +427,8 @@ def route_delay(library, composite, route, edge, levels, slew=RAMP_NS, swapped=(
     Each stage's output slew is the next stage's input slew. Stages listed in
     swapped read the tables of the opposite output edge.
     """
+    if not route:
+        raise LibertyError("an empty route")
     total, net, stages = 0.0, None, []
     for index, hop in enumerate(route):
         instance, pin = hop.split(".")
@@ -402,10 +453,31 @@ def route_delay(library, composite, route, edge, levels, slew=RAMP_NS, swapped=(
         delay = arc.tables[f"cell_{table_edge}"].at(slew, load)
         slew = arc.tables[f"{table_edge}_transition"].at(slew, load)
         total += delay
-        stages.append((hop, edge, load, delay, slew))
-    if net != composite.output:
-        raise LibertyError(f"the route {route} ends on {net}, not on {composite.output}")
+        stages.append(Stage(hop, net, edge, load, delay, slew))
+    if net not in composite.outputs:
+        raise LibertyError(f"the route {route} ends on {net}, not on an output "
+                           f"{'/'.join(composite.outputs)}")
     return total, slew, stages
+
+
+def arc_routes(library, composite, path, slew=RAMP_NS, swapped=()):
+    """Every route of an arc, once they are found to end on one output with one edge."""
+    if not path.routes:
+        raise LibertyError("an arc with no routes")
+    routes = [route_delay(library, composite, route, path.edge, path.levels, slew, swapped)
+              for route in path.routes]
+    ends = sorted({(stages[-1].net, stages[-1].edge) for _, _, stages in routes})
+    if len(ends) > 1:
+        raise LibertyError(f"the routes {path.routes} end on {ends}, one output edge expected")
+    return routes
+
+
+def arc_end(library, bench, arc):
+    """Output net and output edge of one bench arc."""
+    if bench not in COMPOSITES or arc not in COMPOSITES[bench].arcs:
+        raise LibertyError(f"no arc {arc} of {bench}")
+    stages = arc_routes(library, COMPOSITES[bench], COMPOSITES[bench].arcs[arc])[0][2]
+    return stages[-1].net, stages[-1].edge
 
 
 def composite_delay(library, bench, arc, slew=RAMP_NS, swapped=()):
@@ -413,9 +485,8 @@ def composite_delay(library, bench, arc, slew=RAMP_NS, swapped=()):
     if bench not in COMPOSITES or arc not in COMPOSITES[bench].arcs:
         raise LibertyError(f"no arc {arc} of {bench}")
     composite = COMPOSITES[bench]
-    path = composite.arcs[arc]
-    return max(route_delay(library, composite, route, path.edge, path.levels, slew, swapped)[0]
-               for route in path.routes)
+    return max(total for total, _, _ in
+               arc_routes(library, composite, composite.arcs[arc], slew, swapped))
 
 
 # ---------------------------------------------------------------------------
@@ -520,9 +591,10 @@ def window(stimulus):
     """Start and end of the energy window, in ns."""
     tinv, tev = bench_timing()
     start = stimulus.window[0] * tev
-    end = stimulus.window[1] * tev - tinv
-    if stimulus.cycles <= 0 or end <= start:
-        raise LibertyError(f"window {stimulus.window} of {stimulus.cycles} cycles")
+    end = stimulus.window[1] * tev - stimulus.trim * tinv
+    if stimulus.cycles <= 0 or stimulus.trim < 0 or end <= start:
+        raise LibertyError(f"window {stimulus.window} less {stimulus.trim} tinv, "
+                           f"of {stimulus.cycles} cycles")
     return start, end
 
 
@@ -530,12 +602,15 @@ def cycle_energy(library, composite, stimulus, slew=RAMP_NS):
     """Energy per cycle that the composite draws from its supply over the window."""
     volts = library.supply()
     cells = gates(library, composite)
+    driven = {pins[cell.output()] for cell, pins in cells.values()}
+    if not composite.outputs or not set(composite.outputs) <= driven:
+        raise LibertyError(f"outputs {composite.outputs}, the driven nets are {sorted(driven)}")
     start, end = window(stimulus)
     net_edges, pin_edges = follow(library, composite, stimulus, slew)
 
     # Internal energy of every gate input edge. An edge that leaves the output
     # alone counts only where its pin has internal_power of its own, which
-    # nand3_1, o21ai_1 and inv_1 of the kit do not have.
+    # nand3_1, o21ai_1, inv_1, inv_2 and buf_1 of the kit do not have.
     arcs = inputs = 0.0
     silent = []
     for event in pin_edges:
@@ -553,7 +628,7 @@ def cycle_energy(library, composite, stimulus, slew=RAMP_NS):
 
     # C V^2 of the nets that the composite drives
     nets, load = {}, 0.0
-    for net in sorted({pins[cell.output()] for cell, pins in cells.values()}):
+    for net in sorted(driven):
         edges = [event.edge for event in net_edges if event.net == net
                  and start <= event.time <= end]
         rises, falls = edges.count("rise"), edges.count("fall")
@@ -561,10 +636,10 @@ def cycle_energy(library, composite, stimulus, slew=RAMP_NS):
             raise LibertyError(f"{net} rises {rises} times and falls {falls} times in the "
                                f"window, which then holds no whole cycles")
         nets[net] = rises * pin_load(library, composite, net, "rise") * volts ** 2
-        if net == composite.output:
-            load = rises * CLOAD_PF * volts ** 2
+        if net in composite.outputs:
+            load += rises * CLOAD_PF * volts ** 2
 
-    # Leakage, state by state, under 0.01 fJ a cycle in both benches at tt
+    # Leakage, state by state, at most 0.012 fJ a cycle in these benches at tt
     leakage, levels, last = 0.0, dict(stimulus.levels), 0.0
     for event in net_edges + [NetEdge(end, None, None, None)]:
         overlap = min(event.time, end) - max(last, start)
@@ -604,11 +679,12 @@ def main(argv=None):
             for arc, path in composite.arcs.items():
                 if args.stages:
                     for route in path.routes:
-                        for hop, edge, load, delay, slew in route_delay(
-                                library, composite, route, path.edge, path.levels)[2]:
-                            print(f"{bench} {arc:<10} {hop:<7} out {edge:<4} "
-                                  f"load {load * 1e3:6.2f} fF  delay {delay * 1e3:6.1f} ps  "
-                                  f"slew {slew * 1e3:6.1f} ps")
+                        for stage in route_delay(library, composite, route, path.edge,
+                                                 path.levels)[2]:
+                            print(f"{bench} {arc:<14} {stage.hop:<7} {stage.net:<5} "
+                                  f"{stage.edge:<4} load {stage.load * 1e3:6.2f} fF  "
+                                  f"delay {stage.delay * 1e3:6.1f} ps  "
+                                  f"slew {stage.slew * 1e3:6.1f} ps")
                 print(f"{bench}.kit_{arc}_ps = {composite_delay(library, bench, arc) * 1e3:.4g}")
             energy = composite_energy(library, bench)
             if args.stages:

@@ -15,7 +15,7 @@ import pytest
 ROOT     = Path(__file__).resolve().parent.parent
 CONFIG   = "signoff/central.toml"
 POINT    = "typ_1p20V_25C"
-BENCHES  = ("compare_c2r", "compare_ac2p")
+BENCHES  = ("compare_c2r", "compare_ac2p", "compare_hbctl")
 TIME_OUT = 300
 
 specification = importlib.util.spec_from_file_location("compare", ROOT / "benches" / "compare.py")

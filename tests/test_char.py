@@ -400,7 +400,7 @@ def test_arcs(name):
 
 @pytest.fixture(scope="module")
 def bench_delays(bench_measures):
-    """cell_* figures of both comparison benches at the typical point, in s."""
+    """cell_* figures of the comparison benches at the typical point, in s."""
     for bench, values in bench_measures.items():
         assert values["ramp_time"] == pytest.approx(SLEW * NS, rel=1e-3, abs=0), bench
     return bench_measures
@@ -410,12 +410,13 @@ def library_group(path):
     return liberty.parse(Path(path).read_text(), str(path)).children("library")[0]
 
 
-def cell_delay(cell, pin, edge):
-    """Greatest cell_rise or cell_fall of pin at the reference point in ns, or None."""
+def cell_delay(cell, pin, edge, output_pin="Q"):
+    """Greatest cell_rise or cell_fall of pin to an output at the reference
+    point in ns, or None."""
     library = library_group(ROOT / "lib" / POINT / f"{cell}.lib")
     templates = {group.args[0]: group for group in library.children("lu_table_template")}
     output, = [pin_group for pin_group in library.children("cell")[0].children("pin")
-               if pin_group.args == ["Q"]]
+               if pin_group.args == [output_pin]]
     found = [liberty.read_table(table, templates, f"{cell} {pin} cell_{edge}").at(SLEW, LOAD)
              for timing in output.children("timing")
              if timing.attributes.get("related_pin") == pin
@@ -423,25 +424,43 @@ def cell_delay(cell, pin, edge):
     return max(found) if found else None
 
 
-# Bench arc: cell, related pin and edge of the Liberty table
+# Bench arc: cell, related pin, output edge and output of the Liberty table
 BENCH_ARCS = {
-    ("compare_c2r",  "a_rise"):    ("hoshake_c2r_1",  "A",       "rise"),
-    ("compare_c2r",  "a_fall"):    ("hoshake_c2r_1",  "A",       "fall"),
-    ("compare_c2r",  "b_rise"):    ("hoshake_c2r_1",  "B",       "rise"),
-    ("compare_c2r",  "b_fall"):    ("hoshake_c2r_1",  "B",       "fall"),
-    ("compare_c2r",  "reset"):     ("hoshake_c2r_1",  "RESET_B", "fall"),
-    ("compare_c2r",  "release"):   ("hoshake_c2r_1",  "RESET_B", "rise"),
-    ("compare_ac2p", "a_rise"):    ("hoshake_ac2p_1", "A",       "rise"),
-    ("compare_ac2p", "a_fall_p1"): ("hoshake_ac2p_1", "A",       "fall"),
-    ("compare_ac2p", "p_rise"):    ("hoshake_ac2p_1", "P",       "rise"),
-    ("compare_ac2p", "a_fall_p0"): ("hoshake_ac2p_1", "A",       "fall"),
+    ("compare_c2r",  "a_rise"):    ("hoshake_c2r_1",  "A",       "rise", "Q"),
+    ("compare_c2r",  "a_fall"):    ("hoshake_c2r_1",  "A",       "fall", "Q"),
+    ("compare_c2r",  "b_rise"):    ("hoshake_c2r_1",  "B",       "rise", "Q"),
+    ("compare_c2r",  "b_fall"):    ("hoshake_c2r_1",  "B",       "fall", "Q"),
+    ("compare_c2r",  "reset"):     ("hoshake_c2r_1",  "RESET_B", "fall", "Q"),
+    ("compare_c2r",  "release"):   ("hoshake_c2r_1",  "RESET_B", "rise", "Q"),
+    ("compare_ac2p", "a_rise"):    ("hoshake_ac2p_1", "A",       "rise", "Q"),
+    ("compare_ac2p", "a_fall_p1"): ("hoshake_ac2p_1", "A",       "fall", "Q"),
+    ("compare_ac2p", "p_rise"):    ("hoshake_ac2p_1", "P",       "rise", "Q"),
+    ("compare_ac2p", "a_fall_p0"): ("hoshake_ac2p_1", "A",       "fall", "Q"),
+    ("compare_hbctl", "rin_rise_rout"):          ("hoshake_hbctl_1", "RIN",   "rise", "ROUT"),
+    ("compare_hbctl", "rin_rise_ain"):           ("hoshake_hbctl_1", "RIN",   "rise", "AIN"),
+    ("compare_hbctl", "rin_rise_en"):            ("hoshake_hbctl_1", "RIN",   "fall", "EN"),
+    ("compare_hbctl", "rin_fall_rout"):          ("hoshake_hbctl_1", "RIN",   "fall", "ROUT"),
+    ("compare_hbctl", "rin_fall_ain"):           ("hoshake_hbctl_1", "RIN",   "fall", "AIN"),
+    ("compare_hbctl", "rin_fall_en"):            ("hoshake_hbctl_1", "RIN",   "rise", "EN"),
+    ("compare_hbctl", "aout_fall_rout"):         ("hoshake_hbctl_1", "AOUT",  "rise", "ROUT"),
+    ("compare_hbctl", "aout_fall_ain"):          ("hoshake_hbctl_1", "AOUT",  "rise", "AIN"),
+    ("compare_hbctl", "aout_fall_en"):           ("hoshake_hbctl_1", "AOUT",  "fall", "EN"),
+    ("compare_hbctl", "aout_rise_rout"):         ("hoshake_hbctl_1", "AOUT",  "fall", "ROUT"),
+    ("compare_hbctl", "aout_rise_ain"):          ("hoshake_hbctl_1", "AOUT",  "fall", "AIN"),
+    ("compare_hbctl", "aout_rise_en"):           ("hoshake_hbctl_1", "AOUT",  "rise", "EN"),
+    ("compare_hbctl", "reset_rout"):             ("hoshake_hbctl_1", "RESET_B","fall", "ROUT"),
+    ("compare_hbctl", "reset_ain"):              ("hoshake_hbctl_1", "RESET_B","fall", "AIN"),
+    ("compare_hbctl", "reset_en"):               ("hoshake_hbctl_1", "RESET_B","rise", "EN"),
+    ("compare_hbctl", "release_rout"):           ("hoshake_hbctl_1", "RESET_B","rise", "ROUT"),
+    ("compare_hbctl", "release_ain"):            ("hoshake_hbctl_1", "RESET_B","rise", "AIN"),
+    ("compare_hbctl", "release_en"):             ("hoshake_hbctl_1", "RESET_B","fall", "EN"),
 }
 
 
 def test_bench_arcs_are_the_posted_ones():
     posted = {bench["name"]: [word for word in bench["post"].split()[2:] if word.isidentifier()]
               for bench in tomllib.loads((ROOT / CONFIG).read_text())["bench"]}
-    for name in ("compare_c2r", "compare_ac2p"):
+    for name in ("compare_c2r", "compare_ac2p", "compare_hbctl"):
         assert posted[name] == [arc for bench, arc in BENCH_ARCS if bench == name]
 
 
@@ -453,9 +472,9 @@ def test_bench_arcs_are_the_posted_ones():
 # a_fall_p0 measures.
 @pytest.mark.parametrize("bench, arc", list(BENCH_ARCS))
 def test_bench_against_liberty(bench_delays, bench, arc):
-    cell, pin, edge = BENCH_ARCS[(bench, arc)]
+    cell, pin, edge, output = BENCH_ARCS[(bench, arc)]
     measured = bench_delays[bench][f"cell_{arc}"] / NS
-    table = cell_delay(cell, pin, edge)
+    table = cell_delay(cell, pin, edge, output)
     assert abs(table / measured - 1) <= TOLERANCE, \
         f"{bench} cell_{arc}: bench {measured * 1e3:.1f} ps, Liberty {table * 1e3:.1f} ps"
 
@@ -474,9 +493,9 @@ SWAP_MISSES = {
     if key in SWAP_MISSES else key for key in BENCH_ARCS
 ])
 def test_swapped_edge_shows(bench_delays, bench, arc):
-    cell, pin, edge = BENCH_ARCS[(bench, arc)]
+    cell, pin, edge, output = BENCH_ARCS[(bench, arc)]
     measured = bench_delays[bench][f"cell_{arc}"] / NS
-    swapped = cell_delay(cell, pin, FLIP[edge])
+    swapped = cell_delay(cell, pin, FLIP[edge], output)
 
     # P has no cell_fall, so a swapped read of p_rise finds no table at all
     assert swapped is None or abs(swapped / measured - 1) > TOLERANCE, \
@@ -507,7 +526,7 @@ def test_every_cell_and_corner_has_a_library():
     config = tomllib.loads((ROOT / CONFIG).read_text())
     expected = {ROOT / "lib" / corner["name"] / f"{cell}.lib"
                 for corner in config["corner"] for cell in config["library"]["cells"]}
-    assert len(expected) == 6 and set(LIBRARIES) == expected
+    assert len(expected) == 8 and set(LIBRARIES) == expected
 
 
 @pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: f"{path.parent.name}/{path.stem}")

@@ -45,6 +45,47 @@ FIRST_SWAP_SHOWS = [
     ("compare_ac2p", "p_rise"),
 ]
 
+# hbctl arcs whose swap stays inside the tolerance, with the bench figures at
+# tt 1.2 V 25 C. The input inverter and the output stages switch about as
+# fast rising as falling, and over a whole path the swapped stages partly
+# cancel.
+FIRST_SWAP_HIDDEN = {
+    ("compare_hbctl", "rin_rise_rout"):  "bench 302.6 ps, swapped 280.4 ps, -7.4 %",
+    ("compare_hbctl", "rin_rise_ain"):   "bench 302.6 ps, swapped 280.4 ps, -7.4 %",
+    ("compare_hbctl", "aout_fall_rout"): "bench 347.4 ps, swapped 357.9 ps, +3.0 %",
+    ("compare_hbctl", "aout_fall_ain"):  "bench 347.4 ps, swapped 357.9 ps, +3.0 %",
+    ("compare_hbctl", "aout_fall_en"):   "bench 285.6 ps, swapped 283.9 ps, -0.6 %",
+    ("compare_hbctl", "aout_rise_rout"): "bench 384.0 ps, swapped 408.3 ps, +6.3 %",
+    ("compare_hbctl", "aout_rise_ain"):  "bench 384.0 ps, swapped 408.3 ps, +6.3 %",
+    ("compare_hbctl", "aout_rise_en"):   "bench 339.4 ps, swapped 344.5 ps, +1.5 %",
+    ("compare_hbctl", "reset_en"):       "bench 328.9 ps, swapped 350.7 ps, +6.6 %",
+    ("compare_hbctl", "release_rout"):   "bench 308.0 ps, swapped 295.1 ps, -4.2 %",
+    ("compare_hbctl", "release_ain"):    "bench 308.0 ps, swapped 295.1 ps, -4.2 %",
+}
+WHOLE_SWAP_HIDDEN = {
+    ("compare_hbctl", "rin_fall_rout"):  "bench 349.5 ps, swapped 322.0 ps, -7.9 %",
+    ("compare_hbctl", "rin_fall_ain"):   "bench 349.5 ps, swapped 322.0 ps, -7.9 %",
+    ("compare_hbctl", "aout_rise_rout"): "bench 384.0 ps, swapped 362.9 ps, -5.5 %",
+    ("compare_hbctl", "aout_rise_ain"):  "bench 384.0 ps, swapped 362.9 ps, -5.5 %",
+}
+
+
+def listed(arcs, hidden, kind):
+    """Arcs as test cases, those in hidden as strict expected failures.
+
+    Only a failed assertion counts as the expected failure, so that a bench
+    run that fails in the fixture still shows as an error.
+    """
+    return [pytest.param(bench, arc, marks=pytest.mark.xfail(
+                strict=True, raises=AssertionError,
+                reason=f"{kind} swap hidden: {hidden[bench, arc]}"))
+            if (bench, arc) in hidden else (bench, arc) for bench, arc in arcs]
+
+
+FIRST_SWAP = FIRST_SWAP_SHOWS + listed(
+    [arc for arc in ARCS if arc[0] == "compare_hbctl"], FIRST_SWAP_HIDDEN, "first-stage")
+WHOLE_SWAP = listed(ARCS, WHOLE_SWAP_HIDDEN, "whole-path")
+
 
 # ---------------------------------------------------------------------------
 # Fixtures
@@ -114,16 +155,21 @@ def test_kit_arc_against_liberty(library, bench_kit, bench, arc):
         f"{bench} kit_{arc}: bench {measured * 1e12:.1f} ps, Liberty {summed * 1e3:.1f} ps"
 
 
-@pytest.mark.parametrize("bench, arc", FIRST_SWAP_SHOWS)
+@pytest.mark.parametrize("bench, arc", FIRST_SWAP)
 def test_first_stage_swap_shows(library, bench_kit, bench, arc):
     summed = liberty_sum.composite_delay(library, bench, arc, swapped={0})
-    assert abs(departure(summed, bench_kit[bench][arc])) > TOLERANCE
+    measured = bench_kit[bench][arc]
+    assert abs(departure(summed, measured)) > TOLERANCE, \
+        f"{bench} kit_{arc}: bench {measured * 1e12:.1f} ps, swapped {summed * 1e3:.1f} ps"
 
 
-@pytest.mark.parametrize("bench, arc", ARCS)
+@pytest.mark.parametrize("bench, arc", WHOLE_SWAP)
 def test_whole_path_swap_shows(library, bench_kit, bench, arc):
-    summed = liberty_sum.composite_delay(library, bench, arc, swapped={0, 1})
-    assert abs(departure(summed, bench_kit[bench][arc])) > TOLERANCE
+    stages = max(len(route) for route in liberty_sum.COMPOSITES[bench].arcs[arc].routes)
+    summed = liberty_sum.composite_delay(library, bench, arc, swapped=set(range(stages)))
+    measured = bench_kit[bench][arc]
+    assert abs(departure(summed, measured)) > TOLERANCE, \
+        f"{bench} kit_{arc}: bench {measured * 1e12:.1f} ps, swapped {summed * 1e3:.1f} ps"
 
 
 # ---------------------------------------------------------------------------
@@ -171,6 +217,30 @@ WINDOW_EDGES = {
         # A- (Q-)
         ["o21.B1 fall > rise", "inv.A rise > fall", "o21.A2 fall"],
     ],
+    "compare_hbctl": [
+        # RIN+ (Q+)
+        ["n1.A rise > fall", "n2.A rise", "q.A fall > rise", "n2.B rise > fall",
+         "n3.B rise > fall", "ro.A rise > rise", "ai.A rise > rise", "en.A rise > fall",
+         "q.B fall", "q.C fall"],
+        # AOUT+
+        ["an.A rise > fall", "n1.B fall > rise", "n3.A fall > rise", "q.A rise", "q.C rise"],
+        # RIN- (Q-)
+        ["n1.A fall", "n2.A fall > rise", "q.B rise > fall", "n2.B fall", "n3.B fall",
+         "ro.A fall > fall", "ai.A fall > fall", "en.A fall > rise"],
+        # RIN+
+        ["n1.A rise", "n2.A rise"],
+        # AOUT- (Q+)
+        ["an.A fall > rise", "n1.B rise > fall", "n3.A rise", "q.A fall > rise",
+         "n2.B rise > fall", "n3.B rise > fall", "ro.A rise > rise", "ai.A rise > rise",
+         "en.A rise > fall", "q.B fall", "q.C fall"],
+        # RIN-
+        ["n1.A fall > rise", "n2.A fall > rise", "q.A rise", "q.B rise"],
+        # AOUT+ (Q-)
+        ["an.A rise > fall", "n1.B fall", "n3.A fall > rise", "q.C rise > fall", "n2.B fall",
+         "n3.B fall", "ro.A fall > fall", "ai.A fall > fall", "en.A fall > rise"],
+        # AOUT-
+        ["an.A fall > rise", "n1.B rise", "n3.A rise"],
+    ],
 }
 
 MISTAKES = {
@@ -181,7 +251,8 @@ MISTAKES = {
 
 
 def deck_stimulus(text):
-    """Source edges in tev and the kit charge window of a comparison deck."""
+    """Source edges in tev, the kit charge window in tev and the kit inverter
+    delays taken off its end, of a comparison deck."""
     text = re.sub(r"\n\+", " ", text)
     edges = {}
     for net, body in re.findall(r"^V\w+ (\w+) 0 PWL\((.*)\)$", text, re.MULTILINE):
@@ -204,10 +275,24 @@ def deck_stimulus(text):
                        r"from=\$&(\w+) to=\$&(\w+)$", text, re.MULTILINE)
     assert charge, "no kit_charge measure"
     lets = dict(re.findall(r"^let (\w+) = (.*?)\s*$", text, re.MULTILINE))
-    start = re.fullmatch(r"(\d+) \* \$tev", lets.get(charge.group(1), ""))
-    end = re.fullmatch(r"(\d+) \* \$tev - \$tinv", lets.get(charge.group(2), ""))
+    start = re.fullmatch(r"(\d+(?:\.\d+)?) \* \$tev", lets.get(charge.group(1), ""))
+    end = re.fullmatch(r"(\d+(?:\.\d+)?) \* \$tev( - \$tinv)?", lets.get(charge.group(2), ""))
     assert start and end, f"kit_charge runs from {charge.group(1)} to {charge.group(2)}"
-    return edges, (int(start.group(1)), int(end.group(1)))
+    return edges, (float(start.group(1)), float(end.group(1))), int(bool(end.group(2)))
+
+
+def deck_measure(text, arc):
+    """Input net and edge, source step in tev, and output net and edge of a kit_ measure."""
+    measure = re.search(rf"^meas tran kit_{arc}\s+trig v\((\w+)\)\s+val=\$&half\s+td=\$&(\w+)\s+"
+                        rf"(rise|fall)=1\s+targ v\((\w+)\)\s+val=\$&half\s+td=\$&(\w+)\s+"
+                        rf"(rise|fall)=1\s*$", text, re.MULTILINE)
+    assert measure, f"no kit_{arc} measure"
+    source, trigger, edge, output, target, output_edge = measure.groups()
+    assert trigger == target, f"kit_{arc} waits from {trigger} and {target}"
+    lets = dict(re.findall(r"^let (\w+) = (.*?)\s*$", text, re.MULTILINE))
+    step = re.fullmatch(r"(\d+) \* \$tev", lets.get(trigger, ""))
+    assert step, f"kit_{arc} waits from {trigger} = {lets.get(trigger)}"
+    return source, edge, int(step.group(1)), output, output_edge
 
 
 def window_edges(library, bench):
@@ -223,16 +308,68 @@ def window_edges(library, bench):
     return [sorted(groups[tev]) for tev in sorted(groups)]
 
 
-def test_stimuli_match_the_decks():
+def decks():
     config = tomllib.loads((ROOT / CONFIG).read_text())
-    decks = {bench["name"]: ROOT / bench["deck"] for bench in config["bench"]}
+    return {bench["name"]: ROOT / bench["deck"] for bench in config["bench"]}
+
+
+def test_stimuli_match_the_decks():
     for bench in BENCHES:
         stimulus = liberty_sum.STIMULI[bench]
-        edges, window = deck_stimulus(decks[bench].read_text())
+        edges, window, trim = deck_stimulus(decks()[bench].read_text())
         assert edges == stimulus.edges, bench
         assert window == stimulus.window, bench
+        assert trim == stimulus.trim, bench
         assert all(stimulus.levels[net] == 0 for net in edges), bench
         assert stimulus.cycles == cycles(posts()[bench]), bench
+
+
+@pytest.mark.parametrize("bench, arc", ARCS)
+def test_arcs_match_the_deck_measures(library, bench, arc):
+    source, edge, step, output, output_edge = deck_measure(decks()[bench].read_text(), arc)
+    composite = liberty_sum.COMPOSITES[bench]
+    path = composite.arcs[arc]
+    first = {composite.instances[instance][1][pin]
+             for instance, pin in (route[0].split(".") for route in path.routes)}
+    assert first == {source} and path.edge == edge
+    assert (step, edge) in liberty_sum.STIMULI[bench].edges[source]
+    assert liberty_sum.arc_end(library, bench, arc) == (output, output_edge)
+
+
+def levels_at(library, bench, time):
+    stimulus = liberty_sum.STIMULI[bench]
+    levels = dict(stimulus.levels)
+    for event in liberty_sum.follow(library, liberty_sum.COMPOSITES[bench], stimulus)[0]:
+        if event.time < time:
+            levels[event.net] = int(event.edge == "rise")
+    return levels
+
+
+@pytest.mark.parametrize("bench, arc", ARCS)
+def test_arc_levels_hold_in_the_stimulus(library, bench, arc):
+    # A side level holds either before the source edge or once the arc has settled
+    step = deck_measure(decks()[bench].read_text(), arc)[2]
+    tev = liberty_sum.bench_timing()[1]
+    before = levels_at(library, bench, step * tev)
+    after = levels_at(library, bench, (step + 0.5) * tev)
+    wrong = {net: (level, before[net], after[net])
+             for net, level in liberty_sum.COMPOSITES[bench].arcs[arc].levels.items()
+             if level not in (before[net], after[net])}
+    assert not wrong, f"{bench} {arc}: level, before and after {wrong}"
+
+
+def test_deck_parsers_refuse_garbled_lines():
+    text = decks()["compare_hbctl"].read_text()
+    with pytest.raises(AssertionError, match="no kit_reset_en measure"):
+        deck_measure(text.replace("meas tran kit_reset_en ", "meas tran kit_reset_em "),
+                     "reset_en")
+    with pytest.raises(AssertionError, match="waits from t11 and t12"):
+        deck_measure(text.replace("targ v(enk) val=$&half td=$&t11",
+                                  "targ v(enk) val=$&half td=$&t12"), "reset_en")
+    with pytest.raises(AssertionError, match="kit_charge runs from"):
+        deck_stimulus(text.replace("let tto = 9.5 * $tev", "let tto = 9.5 * $tinv"))
+    with pytest.raises(AssertionError, match="PWL of rin"):
+        deck_stimulus(text.replace("{4*tev+ramp}  0", "{5*tev+ramp}  0"))
 
 
 @pytest.mark.parametrize("bench", BENCHES)
@@ -363,14 +500,56 @@ def test_broken_route_is_refused(library):
                                 {"b": 1, "rb": 1, "n1k": 1, "n3k": 1})
 
 
+def test_hbctl_output_loads(library):
+    composite = liberty_sum.COMPOSITES["compare_hbctl"]
+    for net in ("routk", "aink", "enk"):
+        assert liberty_sum.net_load(library, composite, net, "rise") == 0.0234
+
+    # Two buf_1, one inv_2 and the B pins of n2 and n3
+    assert liberty_sum.net_load(library, composite, "qk", "fall") == \
+        pytest.approx(2 * 0.00223405 + 0.00557335 + 2 * 0.00290407, rel=1e-12)
+
+
+def test_route_short_of_an_output_is_refused(library):
+    composite = liberty_sum.COMPOSITES["compare_hbctl"]
+    with pytest.raises(LibertyError, match="ends on qk, not on an output"):
+        liberty_sum.route_delay(library, composite, ["n1.A", "q.A"], "rise",
+                                {"an": 1, "rb": 1, "n2k": 1, "n3k": 1})
+    with pytest.raises(LibertyError, match="an empty route"):
+        liberty_sum.route_delay(library, composite, [], "rise", {})
+
+
+def test_routes_on_two_outputs_are_refused(library):
+    composite = liberty_sum.COMPOSITES["compare_hbctl"]
+    path = composite.arcs["reset_rout"]
+    mixed = path._replace(routes=[path.routes[0], path.routes[1][:-1] + ["en.A"]])
+    with pytest.raises(LibertyError, match="one output edge expected"):
+        liberty_sum.arc_routes(library, composite, mixed)
+    with pytest.raises(LibertyError, match="no routes"):
+        liberty_sum.arc_routes(library, composite, path._replace(routes=[]))
+
+
+@pytest.mark.parametrize("bench, arc", [("compare_c2r", "reset"), ("compare_hbctl", "reset_en")])
+def test_latest_route_in_either_order(monkeypatch, library, bench, arc):
+    composite = liberty_sum.COMPOSITES[bench]
+    path = composite.arcs[arc]
+    totals = [liberty_sum.route_delay(library, composite, route, path.edge, path.levels)[0]
+              for route in path.routes]
+    assert len(set(totals)) == len(totals)
+    for routes in (path.routes, path.routes[::-1]):
+        monkeypatch.setitem(liberty_sum.COMPOSITES, bench,
+                            composite._replace(arcs={arc: path._replace(routes=routes)}))
+        assert liberty_sum.composite_delay(library, bench, arc) == max(totals)
+
+
 # ---------------------------------------------------------------------------
 # Internal power, leakage and the energy sum
 # ---------------------------------------------------------------------------
 
 CASE_INVERTER = liberty_sum.Composite(instances={"inv": ("case_inv", {"Y": "y", "A": "x"})},
-                                      output="y", arcs={})
+                                      outputs=("y",), arcs={})
 CASE_CYCLE = liberty_sum.Stimulus(levels={"x": 0, "y": 1}, edges={"x": ((1, "rise"), (2, "fall"))},
-                                  window=(1, 3), cycles=1)
+                                  window=(1, 3), trim=1, cycles=1)
 
 
 def test_power_grid_point_is_the_entry(case_library):
@@ -396,7 +575,8 @@ def test_when_group_of_internal_power(library):
 
 
 def test_composite_cells_have_no_pin_power(library):
-    for name in (liberty_sum.NAND3, liberty_sum.O21AI, liberty_sum.INV):
+    for name in (liberty_sum.NAND3, liberty_sum.O21AI, liberty_sum.INV, liberty_sum.INV2,
+                 liberty_sum.BUF):
         cell = library.cell(name)
         for pin in cell.inputs():
             assert cell.pin_power(pin, {other: 1 for other in cell.inputs()}) is None
@@ -438,10 +618,42 @@ def test_net_energy_is_its_pins(library):
     assert len(energy.silent) == 20
 
 
+def test_load_energy_on_every_output(library):
+    # routk, aink and enk each rise once a cycle
+    energy = liberty_sum.composite_energy(library, "compare_hbctl")
+    assert energy.load == pytest.approx(3 * 0.0234 * 1.2 ** 2 * 1e3, rel=1e-12)
+    assert energy.nets["qk"] == pytest.approx(0.01659168 * 1.2 ** 2 * 1e3, rel=1e-9)
+    assert energy.nets["routk"] == energy.nets["aink"] == energy.nets["enk"] == 0
+    assert len(energy.silent) == 20
+
+
+@pytest.mark.parametrize("outputs", [("x",), ()])
+def test_output_not_driven_is_refused(case_library, outputs):
+    with pytest.raises(LibertyError, match="outputs"):
+        liberty_sum.cycle_energy(case_library, CASE_INVERTER._replace(outputs=outputs),
+                                 CASE_CYCLE, slew=0.1)
+
+
+def test_window_trim():
+    tinv, tev = liberty_sum.bench_timing()
+    assert liberty_sum.window(CASE_CYCLE) == pytest.approx((tev, 3 * tev - tinv), rel=1e-12)
+    assert liberty_sum.window(CASE_CYCLE._replace(trim=0)) == \
+        pytest.approx((tev, 3 * tev), rel=1e-12)
+    assert liberty_sum.window(liberty_sum.STIMULI["compare_hbctl"]) == \
+        pytest.approx((1.5 * tev, 9.5 * tev), rel=1e-12)
+
+    # Just past the limit an empty window, just inside a short one
+    with pytest.raises(LibertyError, match="window"):
+        liberty_sum.window(CASE_CYCLE._replace(window=(1, 1), trim=0))
+    start, end = liberty_sum.window(CASE_CYCLE._replace(window=(1, 1.001), trim=0))
+    assert end - start == pytest.approx(0.001 * tev, rel=1e-9)
+
+
 @pytest.mark.parametrize("change, message", [
     ({"window": (1, 2)}, "holds no whole cycles"),
     ({"window": (3, 1)}, "window"),
     ({"cycles": 0}, "cycles"),
+    ({"trim": -1}, "window"),
     ({"edges": {"x": ((1, "rise"), (1.00001, "fall"))}}, "a glitch"),
     ({"edges": {"x": ((1, "fall"),)}}, "is at 0 already"),
     ({"edges": {"y": ((1, "fall"),)}}, "not a free input"),
