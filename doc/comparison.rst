@@ -14,22 +14,26 @@ ngspice run, on the netlist that `signoff extract` writes for the cell and for t
 cells. Each side has its own supply, and each output carries 23.4 fF. The composites are
 listed below.
 
-+----------------+------------------------------------------------------------+-------------+
-| cell           | kit composite                                              | bench       |
-+================+============================================================+=============+
-| hoshake_c2r_1  | four sg13g2_nand3_1: n1 = (A, B, RESET_B), n2 = (A, Q,     | compare_c2r |
-|                | RESET_B), n3 = (B, Q, RESET_B), Q = (n1, n2, n3), each     |             |
-|                | listed from pin A, the input nearest the output            |             |
-+----------------+------------------------------------------------------------+-------------+
-| hoshake_ac2p_1 | sg13g2_o21ai_1 (A1 = P, A2 = Q, B1 = A) into sg13g2_inv_1  | compare_ac2p|
-+----------------+------------------------------------------------------------+-------------+
++-----------------+------------------------------------------------------------+---------------+
+| cell            | kit composite                                              | bench         |
++=================+============================================================+===============+
+| hoshake_c2r_1   | four sg13g2_nand3_1: n1 = (A, B, RESET_B), n2 = (A, Q,     | compare_c2r   |
+|                 | RESET_B), n3 = (B, Q, RESET_B), Q = (n1, n2, n3), each     |               |
+|                 | listed from pin A, the input nearest the output            |               |
++-----------------+------------------------------------------------------------+---------------+
+| hoshake_ac2p_1  | sg13g2_o21ai_1 (A1 = P, A2 = Q, B1 = A) into sg13g2_inv_1  | compare_ac2p  |
++-----------------+------------------------------------------------------------+---------------+
+| hoshake_hbctl_1 | AOUT through sg13g2_inv_1 (AN) into the c2r composite on   | compare_hbctl |
+|                 | RIN and AN, ROUT and AIN each an sg13g2_buf_1 on its Q, EN |               |
+|                 | an sg13g2_inv_2 on its Q                                   |               |
++-----------------+------------------------------------------------------------+---------------+
 
 Input edges are straight ramps of 96.6 ps from 20 % to 80 % at tt 1.2 V 25 C, so that the
 load and the ramp are both points of the kit's Liberty index. At every other point the
 ramp scales with the delay of sg13g2_inv_1 at fanout 3, which each run measures first
 (50.74 ps at tt 1.2 V 25 C), and the events are 60 such delays apart. The ramp at 0.5 V
 -40 C is therefore 8.2 ns on tt. Delays run from the 50 % crossing of the input that
-arrives last to the 50 % crossing of Q. The energy per cycle is the charge drawn from each
+arrives last to the 50 % crossing of the output (Q, or each of ROUT, AIN and EN). The energy per cycle is the charge drawn from each
 side's supply over two full cycles of Q, times the supply, halved. It includes the load's
 CV\ :sup:`2` and the leakage over the window, and leaves out the charge that the ideal
 input sources deliver.
@@ -68,15 +72,32 @@ the input that arrives last and the edge of Q.
 |                +------------+---------------------------------------------------------+
 |                | a_fall_p0  | A falls with P low                                      |
 +----------------+------------+---------------------------------------------------------+
+| compare_hbctl  | rin_rise   | RIN rises with AOUT low, ROUT and AIN rise, EN falls    |
+|                +------------+---------------------------------------------------------+
+|                | rin_fall   | RIN falls with AOUT high, ROUT and AIN fall, EN rises   |
+|                +------------+---------------------------------------------------------+
+|                | aout_fall  | AOUT falls with RIN high, ROUT and AIN rise, EN falls   |
+|                +------------+---------------------------------------------------------+
+|                | aout_rise  | AOUT rises with RIN low, ROUT and AIN fall, EN rises    |
+|                +------------+---------------------------------------------------------+
+|                | reset      | RESET_B falls with RIN high and AOUT low                |
+|                +------------+---------------------------------------------------------+
+|                | release    | RESET_B rises with RIN high and AOUT low                |
++----------------+------------+---------------------------------------------------------+
+
+Each hbctl edge is measured on all three outputs, so the bench has 18 arcs
+(rin_rise_rout, rin_rise_ain, rin_rise_en and so on), and its energy window holds two
+cycles of the core from 1.5 to 9.5 event spacings.
 
 The composite's figures at tt 1.2 V are checked against the kit's Liberty
 (scripts/liberty_sum.py, tests/test_liberty_sum.py). Each delay must lie within 10 % of the
 sum of the Liberty arcs of its gates, and each does. The energy per cycle must lie within
 25 % of the sum of the internal power of every arc that fires, the CV\ :sup:`2` of every
 net that the composite's supply charges (pin capacitances and the 23.4 fF load) and the
-leakage. The estimate is 83.7 fJ against 78.8 fJ from the bench for c2r and 51.8 fJ against
-53.4 fJ for ac2p. The kit gives no energy to an input edge that changes no output, so the
-estimate leaves that out.
+leakage. The estimate is 83.7 fJ against 78.8 fJ from the bench for c2r, 51.8 fJ against
+53.4 fJ for ac2p and 207.1 fJ against 203.7 fJ for hbctl. The sums of the hbctl
+composite's 18 arcs lie between 0.975 and 1.056 times its bench delays. The kit gives no
+energy to an input edge that changes no output, so the estimate leaves that out.
 
 3  Sizing
 =========
@@ -94,6 +115,11 @@ The present sizes are listed below. Every device is sg13_lv_nmos or sg13_lv_pmos
 | hoshake_ac2p_1 | A and P NMOS 2 x 0.96 each, Q feedback NMOS 0.40, A pull-up 2 x 0.90,     |
 |                | P and Q PMOS 0.40, output inverter 2 x 0.75 / 2 x 1.00                    |
 +----------------+---------------------------------------------------------------------------+
+| hoshake_hbctl_1| AOUT inverter 0.74 / 1.12, core as c2r with RIN for A and AN for B but    |
+|                | RIN next to X in the stack, RIN.AN pull-up 0.95 and 0.95, RESET_B PMOS    |
+|                | 0.75, Q inverter, ROUT and AIN inverters 0.74 / 1.12 each, EN inverter    |
+|                | 2 x 0.74 / 2 x 1.12                                                       |
++----------------+---------------------------------------------------------------------------+
 
 The first layouts (0.50 um stacks and a 0.64 / 0.96 um inverter) rose 1.32 to 1.52 times
 slower than the composites. In c2r the late input A sits in the middle of the stack, while
@@ -108,6 +134,15 @@ composite at 0.5 V at schematic level. Split into fingers the cell is slower aga
 with single wide devices of the same total width, so the A and P devices went to two
 0.96 um fingers each. Sixteen sizings were simulated on the extracted layout, and the chosen
 one has the lowest worst ratio of them at ss 0.5 V -40 C.
+
+hbctl reaches EN in three stages (X, Q, EN), as its composite does (the second nand3, Q,
+sg13g2_inv_2), while ROUT and AIN are one inverter after X against a two-stage buffer. The
+EN arcs are therefore the tight ones. With the c2r core as it stands, AOUT rising to EN
+rising was 1.005 times the composite at tt 1.2 V on the schematic and RIN rising to EN
+falling 0.975 at tt 0.5 V -40 C. Moving RIN next to X in the stack, widening the RIN.AN
+pull-up and the RESET_B PMOS brought the worst schematic ratio to 0.89 at 1.2 V and 0.94 at
+0.5 V. The pull-up is 0.95 um and not 1.0 um, because a wider PMOS leaves no room for the
+AN poly contact above the RIN track.
 
 4  Results
 ==========
@@ -152,8 +187,57 @@ composite's delay (both in ps) and their ratio.
 | energy, fJ | 58.3 / 53.4 (1.09)    | 47.0 / 43.1 (1.09)    | 10.0 / 9.0 (1.11)     | 10.0 / 9.0 (1.12)     |
 +------------+-----------------------+-----------------------+-----------------------+-----------------------+
 
-The areas are 19.96 um2 for hoshake_c2r_1 against 36.3 um2 for its composite, and
-18.14 um2 for hoshake_ac2p_1 against 14.5 um2.
+The hbctl figures below come from `signoff run signoff/central.toml` on commit 210bcc1, on
+the extracted cells. The worst arc at every point is an EN arc, at 0.90 to 0.93 of the
+composite, while ROUT and AIN, one stage from the core, stay at 0.39 to 0.77.
+
++------------------+-------------------------+-------------------------+-------------------------+-------------------------+
+| hbctl arc        | tt 1.2 V 25 C           | ss 1.08 V 125 C         | tt 0.5 V -40 C          | ss 0.5 V -40 C          |
++==================+=========================+=========================+=========================+=========================+
+| rin_rise_rout    | 201.9 / 302.6 (0.67)    | 324.6 / 487.1 (0.67)    | 21624 / 29651 (0.73)    | 136111 / 197114 (0.69)  |
++------------------+-------------------------+-------------------------+-------------------------+-------------------------+
+| rin_rise_ain     | 200.8 / 302.6 (0.66)    | 322.8 / 487.1 (0.66)    | 21556 / 29651 (0.73)    | 135671 / 197114 (0.69)  |
++------------------+-------------------------+-------------------------+-------------------------+-------------------------+
+| rin_rise_en      | 212.3 / 240.8 (0.88)    | 343.0 / 388.7 (0.88)    | 23777 / 25629 (0.93)    | 147378 / 166047 (0.89)  |
++------------------+-------------------------+-------------------------+-------------------------+-------------------------+
+| rin_fall_rout    | 262.1 / 349.5 (0.75)    | 418.5 / 573.1 (0.73)    | 21488 / 44476 (0.48)    | 142264 / 283437 (0.50)  |
++------------------+-------------------------+-------------------------+-------------------------+-------------------------+
+| rin_fall_ain     | 261.0 / 349.5 (0.75)    | 416.7 / 573.1 (0.73)    | 21402 / 44476 (0.48)    | 141786 / 283437 (0.50)  |
++------------------+-------------------------+-------------------------+-------------------------+-------------------------+
+| rin_fall_en      | 274.4 / 304.9 (0.90)    | 436.7 / 497.8 (0.88)    | 22879 / 39352 (0.58)    | 154817 / 254447 (0.61)  |
++------------------+-------------------------+-------------------------+-------------------------+-------------------------+
+| aout_fall_rout   | 245.0 / 347.4 (0.71)    | 395.5 / 560.5 (0.71)    | 24775 / 32898 (0.75)    | 156772 / 217748 (0.72)  |
++------------------+-------------------------+-------------------------+-------------------------+-------------------------+
+| aout_fall_ain    | 243.8 / 347.4 (0.70)    | 393.6 / 560.5 (0.70)    | 24707 / 32898 (0.75)    | 156332 / 217748 (0.72)  |
++------------------+-------------------------+-------------------------+-------------------------+-------------------------+
+| aout_fall_en     | 255.6 / 285.6 (0.89)    | 414.1 / 462.1 (0.90)    | 26930 / 28877 (0.93)    | 168046 / 186686 (0.90)  |
++------------------+-------------------------+-------------------------+-------------------------+-------------------------+
+| aout_rise_rout   | 294.6 / 384.0 (0.77)    | 473.5 / 629.1 (0.75)    | 25034 / 47968 (0.52)    | 162701 / 303660 (0.54)  |
++------------------+-------------------------+-------------------------+-------------------------+-------------------------+
+| aout_rise_ain    | 293.5 / 384.0 (0.76)    | 471.6 / 629.1 (0.75)    | 24949 / 47968 (0.52)    | 162223 / 303660 (0.53)  |
++------------------+-------------------------+-------------------------+-------------------------+-------------------------+
+| aout_rise_en     | 306.9 / 339.4 (0.90)    | 491.7 / 553.8 (0.89)    | 26426 / 42844 (0.62)    | 175256 / 274667 (0.64)  |
++------------------+-------------------------+-------------------------+-------------------------+-------------------------+
+| reset_rout       | 236.2 / 373.5 (0.63)    | 377.0 / 610.9 (0.62)    | 18326 / 47247 (0.39)    | 118462 / 300974 (0.39)  |
++------------------+-------------------------+-------------------------+-------------------------+-------------------------+
+| reset_ain        | 235.0 / 373.5 (0.63)    | 375.0 / 610.9 (0.61)    | 18228 / 47247 (0.39)    | 117898 / 300974 (0.39)  |
++------------------+-------------------------+-------------------------+-------------------------+-------------------------+
+| reset_en         | 248.7 / 328.9 (0.76)    | 395.2 / 535.7 (0.74)    | 19705 / 42126 (0.47)    | 131371 / 271988 (0.48)  |
++------------------+-------------------------+-------------------------+-------------------------+-------------------------+
+| release_rout     | 203.5 / 308.0 (0.66)    | 330.8 / 499.2 (0.66)    | 22689 / 30779 (0.74)    | 142188 / 203165 (0.70)  |
++------------------+-------------------------+-------------------------+-------------------------+-------------------------+
+| release_ain      | 202.4 / 308.0 (0.66)    | 329.0 / 499.2 (0.66)    | 22621 / 30779 (0.73)    | 141743 / 203165 (0.70)  |
++------------------+-------------------------+-------------------------+-------------------------+-------------------------+
+| release_en       | 214.1 / 246.2 (0.87)    | 349.6 / 400.8 (0.87)    | 24847 / 26758 (0.93)    | 153473 / 172106 (0.89)  |
++------------------+-------------------------+-------------------------+-------------------------+-------------------------+
+| worst            | 0.904                   | 0.896                   | 0.933                   | 0.900                   |
++------------------+-------------------------+-------------------------+-------------------------+-------------------------+
+| energy, fJ       | 164.4 / 203.7 (0.81)    | 132.6 / 164.2 (0.81)    | 28.2 / 34.9 (0.81)      | 28.1 / 34.8 (0.81)      |
++------------------+-------------------------+-------------------------+-------------------------+-------------------------+
+
+The areas are 19.96 um2 for hoshake_c2r_1 against 36.3 um2 for its composite,
+18.14 um2 for hoshake_ac2p_1 against 14.5 um2, and 36.29 um2 for hoshake_hbctl_1 against
+63.5 um2 (sg13g2_inv_1, four sg13g2_nand3_1, two sg13g2_buf_1 and sg13g2_inv_2).
 
 5  Limits of the Method
 =======================

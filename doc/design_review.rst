@@ -62,17 +62,18 @@ The findings of the Design Review of the Architecture are listed below, one row 
 |     |          | has NWell from 1.75 um and pSD from      |                                          |                                    |
 |     |          | 1.76 um.                                 |                                          |                                    |
 +-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
-| R4  | high     | Fault builds stopped before the check    | A fault's build remakes only what its    | Partly covered. Both ac2p          |
-|     |          | meant to catch them. `signoff extract`   | patch touches (GDS and LEF, and the      | [[fault]] entries of               |
-|     |          | exits non-zero when layout and schematic | schematic for a fault in both views) and | signoff/central.toml rebuild only  |
-|     |          | differ, so a build that characterises    | keeps the committed Liberty and Verilog. | GDS and LEF and keep the committed |
-|     |          | after a layout-only fault fails, and a   | The mutex bench always prints the losing | Liberty and Verilog. The swap in   |
-|     |          | failed build is no catch. With the ac2p  | grant's peak during contention (at most  | the layout recipe is caught by     |
-|     |          | swap in both views the characteriser     | 10 % of the supply) and the winning      | lvs, the swap in both views by     |
-|     |          | finds no falling Q and stops. A mutex    | grant's final level (at least 90 %), and | logic. The mutex part waits for    |
-|     |          | bench that reports only the resolution   | the mutex fault aims at that row         | hoshake_mutex2_1 and its           |
-|     |          | time constant either does not move when  | (hoshake Architecture, section 6.3).     | contention bench, and is on the    |
-|     |          | the filter is cut or fails to measure.   |                                          | pending list.                      |
+| R4  | high     | Fault builds stopped before the check    | A fault's build remakes only what its    | Every [[fault]] entry of           |
+|     |          | meant to catch them. `signoff extract`   | patch touches (GDS and LEF, and the      | signoff/central.toml rebuilds only |
+|     |          | exits non-zero when layout and schematic | schematic for a fault in both views) and | GDS and LEF and keeps the          |
+|     |          | differ, so a build that characterises    | keeps the committed Liberty and Verilog. | committed Liberty and Verilog. The |
+|     |          | after a layout-only fault fails, and a   | The mutex bench always prints the losing | ac2p swap in the layout recipe and |
+|     |          | failed build is no catch. With the ac2p  | grant's peak during contention (at most  | the mutex filter cut in the layout |
+|     |          | swap in both views the characteriser     | 10 % of the supply) and the winning      | recipe are caught by lvs, the ac2p |
+|     |          | finds no falling Q and stops. A mutex    | grant's final level (at least 90 %), and | swap in both views by logic, and   |
+|     |          | bench that reports only the resolution   | the mutex fault aims at that row         | the mutex filter cut in both views |
+|     |          | time constant either does not move when  | (hoshake Architecture, section 6.3).     | by the winning-grant row of the    |
+|     |          | the filter is cut or fails to measure.   |                                          | contention bench, which prints its |
+|     |          |                                          |                                          | figures whatever the outcome.      |
 +-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
 | R5  | high     | The CI table came to 57 of 60 minutes on | The budget is kept in core-minutes. The  | The 49 points of an arc run in one |
 |     |          | 8 cores while leaving out the energy     | 49 points of an arc run in one ngspice   | ngspice process (char/deck.py),    |
@@ -246,44 +247,52 @@ below, with the part of the library that covers each.
 | id  | severity | failing case                             | fix in the plan                          | covered by                         |
 +=====+==========+==========================================+==========================================+====================================+
 | R9  | high     | A winning-grant row judged after a fixed | The mutex bench sweeps the skew in both  | The three locked mutex rows of     |
-|     |          | count of gate delays cannot be met near  | orders down to the balance point found   | central sign-off and the mutex     |
-|     |          | threshold. A stand-in latch of kit-sized | by bisection. The losing grant's peak is | filter-cut faults in both views.   |
-|     |          | NAND2 gates with a Seitz filter has a    | taken over every run until one grant     | These wait for hoshake_mutex2_1    |
-|     |          | time constant of about 1 gate delay at   | reaches 90 %. The winning grant's level  | and its contention bench, so the   |
-|     |          | tt 1.2 V, 23 at tt 0.5 V and 170 to 320  | is judged only where the skew is at      | rows are on the pending list.      |
-|     |          | at ss 0.5 V -40 C. There a 25 ps skew    | least one expected gate delay, after 20  |                                    |
-|     |          | needs 17.6 us to reach 90 %, and zero    | expected gate delays. The time constant  |                                    |
-|     |          | skew gave no grant within 150 ns at 0.5  | is reported at every point as a stretch  |                                    |
-|     |          | V. A count that passes at ss 0.5 V means | row and compared once with gm over the   |                                    |
-|     |          | nothing at 1.2 V.                        | node capacitance at tt 1.2 V (hoshake    |                                    |
-|     |          |                                          | Architecture, section 6.1).              |                                    |
+|     |          | count of gate delays cannot be met near  | orders down to the balance point found   | central sign-off, run by           |
+|     |          | threshold. A stand-in latch of kit-sized | by bisection. The losing grant's peak is | benches/mutex.sp at every supply   |
+|     |          | NAND2 gates with a Seitz filter has a    | taken over every run until one grant     | and temperature of the lock on tt  |
+|     |          | time constant of about 1 gate delay at   | reaches 90 %. The winning grant's level  | and ss (hoshake_mutex2_1           |
+|     |          | tt 1.2 V, 23 at tt 0.5 V and 170 to 320  | is judged only where the skew is at      | Contention Bench), the stretch row |
+|     |          | at ss 0.5 V -40 C. There a 25 ps skew    | least one expected gate delay, after 20  | mutex_tau, the [[fault]]           |
+|     |          | needs 17.6 us to reach 90 %, and zero    | expected gate delays. The time constant  | mutex_cut_both (the filter cut in  |
+|     |          | skew gave no grant within 150 ns at 0.5  | is reported at every point as a stretch  | both views, caught by              |
+|     |          | V. A count that passes at ss 0.5 V means | row and compared once with gm over the   | mutex_winning_level) and           |
+|     |          | nothing at 1.2 V.                        | node capacitance at tt 1.2 V (hoshake    | tests/test_mutex.py, which         |
+|     |          |                                          | Architecture, section 6.1).              | compares the time constant with gm |
+|     |          |                                          |                                          | over C and the filter's threshold  |
+|     |          |                                          |                                          | with the PMOS threshold at tt 1.2  |
+|     |          |                                          |                                          | V. The time constant is not fitted |
+|     |          |                                          |                                          | at ss 0.6 and 0.5 V -40 C, which   |
+|     |          |                                          |                                          | is on the pending list.            |
 +-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
-| R10 | medium   | A check of the comparison bench against  | The comparison benches load each output  | benches/compare_c2r.sp and         |
-|     |          | the cell's Liberty at 10 fF fails on a   | with 23.4 fF and drive 96.6 ps edges (20 | benches/compare_ac2p.sp, and       |
-|     |          | correct cell, because 10 fF lies between | % to 80 %) at tt 1.2 V, both points of   | tests/test_liberty_sum.py, which   |
-|     |          | the kit's load points of 1 fF and 23.4   | the kit's index. Elsewhere the ramp      | holds the bench's ramp at tt 1.2 V |
-|     |          | fF. Linear interpolation on              | scales with the kit inverter's delay     | to 96.6 ps within 0.1 %. The       |
-|     |          | sg13g2_nand3_1 at tt 1.2 V reads 6.3 %   | (hoshake Architecture, section 5.2).     | comparison with the cell's own     |
-|     |          | low at 96.6 ps (rise), 11 % low at 329   |                                          | Liberty table waits for the        |
-|     |          | ps (rise) and 8.7 % low at 329 ps        |                                          | characteriser and is on the        |
-|     |          | (fall).                                  |                                          | pending list.                      |
+| R10 | medium   | A check of the comparison bench against  | The comparison benches load each output  | benches/compare_c2r.sp,            |
+|     |          | the cell's Liberty at 10 fF fails on a   | with 23.4 fF and drive 96.6 ps edges (20 | compare_ac2p.sp and                |
+|     |          | correct cell, because 10 fF lies between | % to 80 %) at tt 1.2 V, both points of   | compare_hbctl.sp, and              |
+|     |          | the kit's load points of 1 fF and 23.4   | the kit's index. Elsewhere the ramp      | tests/test_liberty_sum.py, which   |
+|     |          | fF. Linear interpolation on              | scales with the kit inverter's delay     | holds the bench's ramp at tt 1.2 V |
+|     |          | sg13g2_nand3_1 at tt 1.2 V reads 6.3 %   | (hoshake Architecture, section 5.2).     | to 96.6 ps within 0.1 %.           |
+|     |          | low at 96.6 ps (rise), 11 % low at 329   |                                          | tests/test_char.py holds every     |
+|     |          | ps (rise) and 8.7 % low at 329 ps        |                                          | bench arc of the three cells to    |
+|     |          | (fall).                                  |                                          | the cell's own Liberty table at    |
+|     |          |                                          |                                          | that point within 5 %.             |
 +-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
 | R11 | medium   | The comparison rows were stretch rows,   | compare_CELL.worst_delay_ratio is locked | The rows c2r_vs_kit,               |
-|     |          | so no slower than the composite gated    | at 1.0 at both Liberty corners and at    | c2r_vs_kit_0p5V, ac2p_vs_kit and   |
-|     |          | nothing. The first hoshake_c2r_1 rose    | 0.5 V -40 C on tt and ss. Energy ratios  | ac2p_vs_kit_0p5V of central sign-  |
-|     |          | 1.34 times slower than its composite at  | stay stretch rows (hoshake Architecture, | off, run on the extracted cells.   |
-|     |          | tt 1.2 V and 1.68 times slower at ss 0.5 | sections 2.1 and 5.2).                   | Both cells were resized until      |
-|     |          | V -40 C, and it would have passed        |                                          | these rows passed (hoshake Sizing  |
-|     |          | central sign-off with no pending row.    |                                          | Against the Kit). The hbctl rows   |
-|     |          |                                          |                                          | wait for hoshake_hbctl_1 and are   |
-|     |          |                                          |                                          | on the pending list.               |
+|     |          | so no slower than the composite gated    | at 1.0 at both Liberty corners and at    | c2r_vs_kit_0p5V, ac2p_vs_kit,      |
+|     |          | nothing. The first hoshake_c2r_1 rose    | 0.5 V -40 C on tt and ss. Energy ratios  | ac2p_vs_kit_0p5V, hbctl_vs_kit and |
+|     |          | 1.34 times slower than its composite at  | stay stretch rows (hoshake Architecture, | hbctl_vs_kit_0p5V of central sign- |
+|     |          | tt 1.2 V and 1.68 times slower at ss 0.5 | sections 2.1 and 5.2).                   | off, run on the extracted cells.   |
+|     |          | V -40 C, and it would have passed        |                                          | The cells were sized until these   |
+|     |          | central sign-off with no pending row.    |                                          | rows passed (hoshake Comparison    |
+|     |          |                                          |                                          | With the Kit Composites).          |
+|     |          |                                          |                                          |                                    |
 +-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
-| R12 | low      | The hbctl composite computed C(RIN,      | The composite takes AOUT through an      | The hbctl comparison bench         |
-|     |          | AOUT) and not C(RIN, !AOUT). From reset  | sg13g2_inv_1, counted in its delay       | (compare_hbctl), which waits for   |
-|     |          | with AOUT low, a rising RIN raises ROUT  | (hoshake Architecture, section 5.2).     | hoshake_hbctl_1. Its rows are on   |
-|     |          | on the cell but gives no edge on the     |                                          | the pending list.                  |
-|     |          | composite, so the two sides measure      |                                          |                                    |
-|     |          | different arcs or fail.                  |                                          |                                    |
+| R12 | low      | The hbctl composite computed C(RIN,      | The composite takes AOUT through an      | benches/compare_hbctl.sp, whose    |
+|     |          | AOUT) and not C(RIN, !AOUT). From reset  | sg13g2_inv_1, counted in its delay       | composite takes AOUT through an    |
+|     |          | with AOUT low, a rising RIN raises ROUT  | (hoshake Architecture, section 5.2).     | sg13g2_inv_1, and the locked rows  |
+|     |          | on the cell but gives no edge on the     |                                          | hbctl_vs_kit and hbctl_vs_kit_0p5V |
+|     |          | composite, so the two sides measure      |                                          | of central sign-off.               |
+|     |          | different arcs or fail.                  |                                          | tests/test_liberty_sum.py holds    |
+|     |          |                                          |                                          | the composite's 18 arcs to the kit |
+|     |          |                                          |                                          | Liberty sums within 10 %.          |
 +-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
 | R13 | low      | The composite's own figures had no       | The composite's delay at tt 1.2 V is     | tests/test_liberty_sum.py. Every   |
 |     |          | second method. The c2r composite at tt   | compared once with the sum of the kit's  | composite arc of both benches lies |

@@ -89,7 +89,7 @@ other Metal1 and Metal2 shape as an obstruction.
 4  Cells
 ========
 
-The two central cells drawn so far are listed below with the channel plan of each.
+The four central cells are listed below with the channel plan of each.
 
 +------------------+-------+-------------------------------------------------------------------+
 | cell             | width | channel plan                                                      |
@@ -116,8 +116,17 @@ The two central cells drawn so far are listed below with the channel plan of eac
 |                  |       | needed. The G1 filter PMOS shares the n2 diffusion d1 with a      |
 |                  |       | latch PMOS, and splitting that column cuts the filter node.       |
 +------------------+-------+-------------------------------------------------------------------+
+| hoshake_hbctl_1  | 20    | Columns Q, Q (EN inverter, two fingers about a shared EN column), |
+|                  | sites | X (ROUT), X (AIN), X (Q inverter), then the columns of            |
+|                  |       | hoshake_c2r_1 on RIN and AN, with RIN next to X in the stack, and |
+|                  |       | the AOUT inverter. The three X gates are one poly bridge          |
+|                  |       | and the two EN gates another. Q crosses the ROUT and AIN outputs  |
+|                  |       | to the EN gates on one Metal2 bar, and n2 and the X drain cross   |
+|                  |       | the core's tracks on Metal2 as in hoshake_c2r_1.                  |
++------------------+-------+-------------------------------------------------------------------+
 
-Both cells use Metal2 inside the cell only where no Metal1 route was found, and their LEF
-abstracts declare it as obstruction. The strips of both cells reach the kit's limits. The
-NMOS Activ spans 480 to 1440 nm at most (pSD.j below, NW.d above) and the PMOS Activ 2060
-to 3300 nm (NW.c below, pSD.i above), so an NMOS finger is at most 0.96 um wide.
+c2r, ac2p and hbctl use Metal2 inside the cell only where no Metal1 route was found, and
+their LEF abstracts declare it as obstruction. The mutex uses none. The strips of every
+cell reach the kit's limits. The NMOS Activ spans 480 to 1440 nm at most (pSD.j below,
+NW.d above) and the PMOS Activ 2060 to 3300 nm (NW.c below, pSD.i above), so an NMOS finger
+is at most 0.96 um wide.

@@ -14,7 +14,7 @@ ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "char"
 sys.path.insert(0, str(ROOT))
 
-from char import characterise, liberty, logic, measure  # noqa: E402
+from char import characterise, deck, liberty, logic, measure  # noqa: E402
 from char.measure import MeasureError  # noqa: E402
 
 specification = importlib.util.spec_from_file_location("compare", ROOT / "benches" / "compare.py")
@@ -393,6 +393,25 @@ def test_arcs(name):
              for arc in cell.arcs()}
     assert found == ARCS[name]
 
+
+
+# Run length: 0.3 ns after the ramp for one-stage cells, the cell's own
+# settle_ns where its file gives one (hbctl 1.0 ns), plus 25 ns per pF
+@pytest.mark.parametrize("name, settle", [("hoshake_c2r_1", 0.3), ("hoshake_ac2p_1", 0.3),
+                                          ("hoshake_mutex2_1", 0.3), ("hoshake_hbctl_1", 1.0)])
+def test_run_length_of_each_cell(name, settle):
+    cell = logic.load(ROOT / "char" / "cells" / f"{name}.toml")
+    chosen = deck.SETTLE if cell.settle_ns is None else cell.settle_ns
+    stop, _ = deck.plan(0.0186, 0.001, chosen)
+    assert stop == pytest.approx(0.02 + 0.0186 / 0.6 + settle + 0.025, rel=1e-12)
+
+
+def test_deck_stops_after_the_settle_time():
+    text = deck.edge_deck("hoshake_c2r_1", ["A", "B", "RESET_B", "Q", "VDD", "VSS"],
+                          {"process": "tt", "temp": 25, "vdd": 1.2}, "/pdk", "cell.spice",
+                          {"A": 0, "B": 1, "RESET_B": 1}, ({"Q": 0}, {}), "A", ["Q"],
+                          [(0.0186, 0.001)], "title", 1.0)
+    assert "tran 0.0035n 1.076n 0 0.0035n" in text
 
 # ===========================================================================
 # Comparison benches against the cells' own Liberty at tt 1.2 V
