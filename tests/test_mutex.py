@@ -48,12 +48,14 @@ def meets(figure, value):
 
 
 def folder_of(tmp_path, case=None, drop=()):
-    """The base case with one case's files laid over it."""
+    """The base case with one case's files laid over it. A case keeps the deck's
+    output as deck_output.txt, which the run folder holds as run.log."""
     folder = tmp_path / "run"
     shutil.copytree(CASES / "base", folder)
     if case:
         for path in (CASES / case).iterdir():
             shutil.copy(path, folder / path.name)
+    (folder / "deck_output.txt").rename(folder / "run.log")
     for name in drop:
         (folder / name).unlink()
     return folder
