@@ -86,8 +86,8 @@ constant is not printed and the point's stretch row reads as not measured.
 3  Second Methods
 =================
 
-Both comparisons run once, at tt 1.2 V 25 C on the schematic, in tests/test_mutex.py. Each
-passes within a factor of 1.5, so a factor of 2 fails.
+Both comparisons run at tt 25 C on the schematic in tests/test_mutex.py, the time constant
+at 1.2 V and again at 0.5 V. Each passes within a factor of 1.5, so a factor of 2 fails.
 
 The time constant of a symmetric latch at its balanced point is tau = C / (Gm - go), where
 Gm is the transconductance that one node drives into the other, go the output conductance
@@ -96,7 +96,9 @@ high and n1 = n2 = 0.609 V, the device figures of the operating point give C = 1
 Gm = 254.7 uS and go = 9.75 uS, so tau = 44.5 ps. The bench's fit on the schematic gives
 52.3 ps, 1.17 times that. The hand C leaves out the charge that reaches the node through
 G1, G2 and the stack nodes, which a linearised admittance of the same point (13.67 fF,
-55.8 ps) includes.
+55.8 ps) includes. At 0.5 V the balanced point is 0.268 V, Gm falls to 0.376 uS and the
+estimate is 27.4 ns by hand and 32.8 ns from the admittance, against 29.7 ns fitted on the
+schematic (30.4 ns on the extracted cell).
 
 The filter passes a grant once the latch nodes are a PMOS threshold apart. With n1 and n2
 driven apart by sources about the balanced level, G1 reaches 10 % of the supply at

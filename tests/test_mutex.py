@@ -350,13 +350,13 @@ def probe_cell(folder):
     return devices
 
 
-def header(title):
+def header(title, vdd=1.2, temp=25):
     """Kit models, the probe cell with both requests high and its loads."""
     return f"""* {title}
 .lib {KIT}/models/cornerMOSlv.lib mos_tt
-.temp 25
+.temp {temp}
 .include probe.spice
-.param vdd = 1.2
+.param vdd = {vdd}
 Vdd vdd 0 {{vdd}}
 Vr1 r1 0 {{vdd}}
 Vr2 r2 0 {{vdd}}
@@ -370,11 +370,9 @@ PARAMETERS = ("gm", "gmb", "gds", "cdd", "cdg", "cds", "cgd", "cgg", "cgs",
               "csd", "csg", "css", "cgsol", "cgdol", "cjd", "cjs")
 
 
-@pytest.fixture(scope="module")
-def bench_typical(tmp_path_factory):
-    """Post figures of one bench run at tt 1.2 V 25 C on the schematic."""
+def bench_run(folder, vdd, temp):
+    """Post figures of one bench run at tt on the schematic."""
     assert shutil.which("signoff"), "signoff is not on PATH"
-    folder = tmp_path_factory.mktemp("mutex_bench")
     config = folder / "mutex.toml"
     config.write_text('include = "signoff/central.limits.toml"\n'
                       'name = "test_mutex"\n'
@@ -389,7 +387,7 @@ def bench_typical(tmp_path_factory):
                       'post = "python3 benches/mutex.py"\n')
     completed = subprocess.run(
         ["signoff", "sim", str(config), "mutex", "--schematic", "--corner", "typ_1p20V_25C",
-         "--at", "vdd=1.2", "--at", "temp=25", "--out", str(folder / "out")],
+         "--at", f"vdd={vdd}", "--at", f"temp={temp}", "--out", str(folder / "out")],
         cwd=ROOT, env=dict(os.environ, PDK="ihp-sg13g2"), capture_output=True, text=True,
         timeout=TIME_OUT)
     output = completed.stdout + completed.stderr
@@ -400,6 +398,18 @@ def bench_typical(tmp_path_factory):
             re.findall(r"^(\w+) = (\S+)$", logs[0].read_text(), re.MULTILINE)}
 
 
+@pytest.fixture(scope="module")
+def bench_typical(tmp_path_factory):
+    """Post figures of one bench run at tt 1.2 V 25 C on the schematic."""
+    return bench_run(tmp_path_factory.mktemp("mutex_bench"), 1.2, 25)
+
+
+@pytest.fixture(scope="module")
+def bench_low(tmp_path_factory):
+    """The same at tt 0.5 V 25 C, where the time constant is hundreds of times longer."""
+    return bench_run(tmp_path_factory.mktemp("mutex_bench_low"), 0.5, 25)
+
+
 def test_bench_at_typical(bench_typical):
     assert bench_typical["runs"] == 18
     assert bench_typical["runs_unresolved"] == 0
@@ -408,7 +418,8 @@ def test_bench_at_typical(bench_typical):
         assert meets(figure, bench_typical[figure]), figure
 
 
-def test_tau_against_gm_over_c(bench_typical, tmp_path):
+@pytest.mark.parametrize("bench, vdd", [("bench_typical", 1.2), ("bench_low", 0.5)])
+def test_tau_against_gm_over_c(request, bench, vdd, tmp_path):
     """tau = C / (Gm - go) at the metastable point, with Gm the transconductance
     from the other latch node into one node and go that node's own output
     conductance, both from device gm and gds; C is the differential node
@@ -419,15 +430,15 @@ def test_tau_against_gm_over_c(bench_typical, tmp_path):
     prints = "\n".join("print " + " ".join(f"@n.xdut.{name}.n{model}[{parameter}]"
                                            for parameter in PARAMETERS)
                        for name, _, model in devices)
-    deck = header("mutex latch at its metastable point") + f"""
+    deck = header("mutex latch at its metastable point", vdd) + f"""
 * Both latch nodes held together: the metastable point is where they draw
 * no current. The AC drive is differential.
-Vx x 0 0.6
+Vx x 0 {vdd / 2}
 Vn1 n1 x 0 ac 0.5
 Vn2 n2 x 0 ac -0.5
 
 .control
-dc vx 0 1.2 0.001
+dc vx 0 {vdd} 0.0005
 meas dc vm when i(vn1)=0
 alter vx dc = $&vm
 op
@@ -478,12 +489,12 @@ print g_ac c_ac
 
     tau_hand = capacitance / (gm - go)
     tau_admittance = values["c_ac"] / -values["g_ac"]
-    tau_bench = bench_typical["tau_ps"] * 1e-12
-    print(f"metastable {values['vm']:.4f} V, Gm {gm * 1e6:.1f} uS, go {go * 1e6:.2f} uS, "
-          f"C {capacitance * 1e15:.2f} fF, tau {tau_hand * 1e12:.1f} ps by hand, "
-          f"{tau_admittance * 1e12:.1f} ps from the admittance "
-          f"({values['c_ac'] * 1e15:.2f} fF, {-values['g_ac'] * 1e6:.1f} uS), "
-          f"{tau_bench * 1e12:.1f} ps fitted")
+    tau_bench = request.getfixturevalue(bench)["tau_ps"] * 1e-12
+    print(f"metastable {values['vm']:.4f} V, Gm {gm * 1e6:.4g} uS, go {go * 1e6:.4g} uS, "
+          f"C {capacitance * 1e15:.2f} fF, tau {tau_hand * 1e12:.4g} ps by hand, "
+          f"{tau_admittance * 1e12:.4g} ps from the admittance "
+          f"({values['c_ac'] * 1e15:.2f} fF, {-values['g_ac'] * 1e6:.4g} uS), "
+          f"{tau_bench * 1e12:.4g} ps fitted")
     assert gm - go == pytest.approx(-values["g_ac"], rel=0.05)
     for estimate in (tau_hand, tau_admittance):
         assert 1 / AGREEMENT < tau_bench / estimate < AGREEMENT
