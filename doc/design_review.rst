@@ -258,11 +258,12 @@ below, with the part of the library that covers each.
 |     |          | V. A count that passes at ss 0.5 V means | row and compared once with gm over the   | mutex_winning_level) and           |
 |     |          | nothing at 1.2 V.                        | node capacitance at tt 1.2 V (hoshake    | tests/test_mutex.py, which         |
 |     |          |                                          | Architecture, section 6.1).              | compares the time constant with gm |
-|     |          |                                          |                                          | over C and the filter's threshold  |
-|     |          |                                          |                                          | with the PMOS threshold at tt 1.2  |
-|     |          |                                          |                                          | V. The time constant is not fitted |
-|     |          |                                          |                                          | at ss 0.6 and 0.5 V -40 C, which   |
-|     |          |                                          |                                          | is on the pending list.            |
+|     |          |                                          |                                          | over C at tt 1.2 V and 0.5 V and   |
+|     |          |                                          |                                          | the filter's threshold with the    |
+|     |          |                                          |                                          | PMOS threshold at tt 1.2 V. The    |
+|     |          |                                          |                                          | time constant is not fitted at ss  |
+|     |          |                                          |                                          | 0.6 and 0.5 V -40 C, which is on   |
+|     |          |                                          |                                          | the pending list.                  |
 +-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
 | R10 | medium   | A check of the comparison bench against  | The comparison benches load each output  | benches/compare_c2r.sp,            |
 |     |          | the cell's Liberty at 10 fF fails on a   | with 23.4 fF and drive 96.6 ps edges (20 | compare_ac2p.sp and                |
