@@ -252,17 +252,17 @@ of 49 points, 108 decks of input edges that move no output (7 points each) and 6
 points, about 940 s of ngspice in all, of which hbctl takes about 470 s. One edge deck
 serves every output that its edge moves, so hbctl's 18 timing groups need 8 edge decks
 and not 24, but its runs are longer and its quiet decks watch three outputs. The wall
-times are listed below. The 2-core build gave the same files as the 8-core one, byte for
-byte, for c2r and ac2p.
+times are listed below. In both runs the rebuilt Liberty and Verilog of all four cells
+equalled the committed files byte for byte (signoff's rebuilt check).
 
 +-------+----------------------------------------------+-----------+
 | cores | run                                          | wall time |
 +=======+==============================================+===========+
-| 8     | characterisation stage of .ci/run, 60084e5   | 43 s      |
+| 8     | characterisation stage of .ci/run, ffa47fb   | 194 s     |
 +-------+----------------------------------------------+-----------+
-| 2     | characterisation stage of .ci/run under      | 155 s     |
-|       | taskset, a5cf28f                             |           |
+| 2     | characterisation stage of .ci/run under      | 308 s     |
+|       | taskset, e0f0bc3                             |           |
 +-------+----------------------------------------------+-----------+
 
-The stage includes the extraction and the Verilog models. The same characterisation run
-alone under taskset on 2 cores (f64d63d) took 152 s.
+The stage includes the extraction and the Verilog models. With two cells it took 43 s on
+8 cores and 155 s on 2 (commits 60084e5 and a5cf28f).
