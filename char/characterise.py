@@ -161,8 +161,6 @@ def tasks(cell, corner, netlist, build, pdk_root):
     quiet_grid = [(slew, deck.LOADS[REFERENCE[1]]) for slew in deck.SLEWS]
     found = []
 
-    settle = deck.SETTLE if cell.settle_ns is None else cell.settle_ns
-
     # Arcs, one deck for each edge and side state, watching every output it moves
     decks = {}
     for number, arc in enumerate(cell.arcs()):
@@ -178,7 +176,7 @@ def tasks(cell, corner, netlist, build, pdk_root):
                  f"{logic.format_vector(side.vector)} {cell.format_state(side.state)}, "
                  f"{corner['name']}")
         text = deck.edge_deck(cell.name, names, corner, pdk_root, netlist, side.vector,
-                              cell.levels(side.state), pin, moved, grid, title, settle)
+                              cell.levels(side.state), pin, moved, grid, title, cell.settle_ns)
         found.append(dict(base, kind="arc", key=[number for number, _ in members],
                           arcs=[arc for _, arc in members], folder=str(folder / name),
                           deck=text, points=grid, pin=pin, outputs=moved,
@@ -196,7 +194,8 @@ def tasks(cell, corner, netlist, build, pdk_root):
             name = f"quiet_{pin}_{edge}_{number}"
             title = f"{cell.name} {pin} {edge} with no output edge, {corner['name']}"
             text = deck.edge_deck(cell.name, names, corner, pdk_root, netlist, vector,
-                                  cell.levels(state), pin, outputs, quiet_grid, title, settle)
+                                  cell.levels(state), pin, outputs, quiet_grid, title,
+                                  cell.settle_ns)
             found.append(dict(base, kind="quiet", key=(pin, edge), folder=str(folder / name),
                               deck=text, points=quiet_grid, pin=pin, outputs=outputs))
 

@@ -23,14 +23,15 @@ SUPPLIES = ("VDD", "VSS")
 # Time plan of one point
 # ===========================================================================
 
-def plan(slew, load, settle=SETTLE):
-    """Run length and largest step in ns. The step is a fifth of a rough output
+def plan(slew, load, settle=None):
+    """Run length and largest step in ns, waiting `settle` ns after the ramp
+    (SETTLE where the cell gives none). The step is a fifth of a rough output
     transition at this load. With 10 ps steps a 15 ps output edge read 13 %
     slow, and a fifth keeps delay, transition and energy within 0.6 % of a
     run with steps four times finer (c2r, A rising, tt 1.2 V)."""
     ramp = slew * FULL_RAMP
     transition = 0.015 + 2.5 * load
-    stop = LEAD + ramp + settle + 25.0 * load
+    stop = LEAD + ramp + (SETTLE if settle is None else settle) + 25.0 * load
     step = min(max(transition / 5, 0.002), 0.02)
     return stop, step
 
@@ -76,7 +77,7 @@ def control(lines):
 
 
 def edge_deck(cell, ports, corner, pdk_root, netlist, vector, levels, pin, outputs,
-              points, title, settle=SETTLE):
+              points, title, settle=None):
     """One deck for an edge of `pin` from a stable state, looping over the
     (slew, load) points. Point N writes pointN.txt with the columns of vectors()."""
     lines = header(title, corner, pdk_root, netlist, cell, ports, vector, levels)

@@ -401,8 +401,7 @@ def test_arcs(name):
                                           ("hoshake_mutex2_1", 0.3), ("hoshake_hbctl_1", 1.0)])
 def test_run_length_of_each_cell(name, settle):
     cell = logic.load(ROOT / "char" / "cells" / f"{name}.toml")
-    chosen = deck.SETTLE if cell.settle_ns is None else cell.settle_ns
-    stop, _ = deck.plan(0.0186, 0.001, chosen)
+    stop, _ = deck.plan(0.0186, 0.001, cell.settle_ns)
     assert stop == pytest.approx(0.02 + 0.0186 / 0.6 + settle + 0.025, rel=1e-12)
 
 
