@@ -13,45 +13,42 @@ MACRO hoshake_c2r_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.351 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.02 1.69 3.28 1.85 ;
         RECT 3.02 1.69 4.81 1.85 ;
-        RECT 3.07 1.69 4.76 1.85 ;
-        RECT 4.55 1.69 4.81 1.85 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.351 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.51 2.03 2.77 2.19 ;
         RECT 2.51 2.03 4.3 2.19 ;
-        RECT 2.56 2.03 4.25 2.19 ;
-        RECT 4.04 2.03 4.3 2.19 ;
     END
   END B
   PIN RESET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.312 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.2 1.69 1.9 1.85 ;
-        RECT 1.49 1.69 1.75 1.85 ;
     END
   END RESET_B
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.714 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.265 0.5 0.425 1.1 ;
-        RECT 0.265 1.02 0.425 2.42 ;
-        RECT 0.265 1.35 2.4 1.51 ;
-        RECT 0.265 1.35 3.74 1.51 ;
-        RECT 0.265 2.34 0.425 3.28 ;
-        RECT 3.52 1.35 3.78 1.51 ;
+        RECT 0.265 0.5 0.425 1.35 ;
+        RECT 0.265 1.35 3.78 1.51 ;
+        RECT 0.265 1.51 0.425 3.28 ;
     END
   END Q
   PIN VDD
@@ -60,13 +57,10 @@ MACRO hoshake_c2r_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
+        RECT 0.775 3.02 0.935 3.56 ;
+        RECT 2.05 3.02 2.21 3.56 ;
+        RECT 4.345 3.02 4.505 3.56 ;
         RECT 0 3.56 5.28 4 ;
-        RECT 0.775 3.02 0.935 3.28 ;
-        RECT 0.775 3.23 0.935 3.78 ;
-        RECT 2.05 3.02 2.21 3.28 ;
-        RECT 2.05 3.23 2.21 3.78 ;
-        RECT 4.345 3.02 4.505 3.28 ;
-        RECT 4.345 3.23 4.505 3.78 ;
     END
   END VDD
   PIN VSS
@@ -76,47 +70,39 @@ MACRO hoshake_c2r_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 5.28 0.22 ;
-        RECT 0.775 0 0.935 0.55 ;
-        RECT 0.775 0.5 0.935 1.1 ;
-        RECT 1.795 0 1.955 0.55 ;
-        RECT 1.795 0.5 1.955 0.76 ;
+        RECT 0.775 0.22 0.935 1.1 ;
+        RECT 1.795 0.22 1.955 0.76 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.62 1.69 0.78 1.95 ;
-      RECT 0.62 1.74 0.78 2.53 ;
-      RECT 0.62 2.37 3.485 2.53 ;
-      RECT 1.285 0.5 1.445 1.1 ;
-      RECT 1.285 1.01 5.015 1.17 ;
-      RECT 1.285 2.37 1.445 3.1 ;
-      RECT 1.285 3.02 1.445 3.28 ;
       RECT 2.28 0.4 2.49 0.83 ;
-      RECT 2.305 0.5 2.465 0.76 ;
-      RECT 2.815 0.5 2.975 0.76 ;
-      RECT 2.815 0.68 2.975 1.17 ;
       RECT 3.3 0.4 3.51 0.83 ;
-      RECT 3.3 2.52 3.51 2.95 ;
-      RECT 3.325 0.5 3.485 0.76 ;
-      RECT 3.325 2.37 3.485 3.1 ;
-      RECT 3.325 3.02 3.485 3.28 ;
       RECT 3.81 0.4 4.02 0.83 ;
-      RECT 3.835 0.5 3.995 0.76 ;
-      RECT 3.835 2.37 3.995 3.1 ;
+      RECT 1.285 0.5 1.445 1.01 ;
+      RECT 2.815 0.5 2.975 1.01 ;
+      RECT 4.855 0.5 5.015 1.01 ;
+      RECT 1.285 1.01 5.015 1.17 ;
+      RECT 0.62 1.69 0.78 2.37 ;
+      RECT 0.62 2.37 3.485 2.52 ;
       RECT 3.835 2.37 5.015 2.53 ;
-      RECT 3.835 3.02 3.995 3.28 ;
-      RECT 4.855 0.5 5.015 1.1 ;
-      RECT 4.855 2.37 5.015 3.1 ;
-      RECT 4.855 3.02 5.015 3.28 ;
+      RECT 0.62 2.52 3.51 2.53 ;
+      RECT 1.285 2.53 1.445 3.28 ;
+      RECT 3.3 2.53 3.51 2.95 ;
+      RECT 3.835 2.53 3.995 3.28 ;
+      RECT 4.855 2.53 5.015 3.28 ;
+      RECT 3.325 2.95 3.485 3.28 ;
     LAYER Metal2 ;
-      RECT 2.24 0.47 2.53 0.76 ;
-      RECT 2.285 0.515 3.505 0.715 ;
-      RECT 3.26 0.47 3.55 0.76 ;
-      RECT 3.26 2.59 3.55 2.88 ;
-      RECT 3.305 1.5 3.505 2.835 ;
-      RECT 3.305 1.5 4.015 1.7 ;
+      RECT 2.24 0.47 2.53 0.515 ;
+      RECT 3.26 0.47 3.55 0.515 ;
       RECT 3.77 0.47 4.06 0.76 ;
-      RECT 3.815 0.515 4.015 1.7 ;
+      RECT 2.24 0.515 3.55 0.715 ;
+      RECT 2.24 0.715 2.53 0.76 ;
+      RECT 3.26 0.715 3.55 0.76 ;
+      RECT 3.815 0.76 4.015 1.5 ;
+      RECT 3.305 1.5 4.015 1.7 ;
+      RECT 3.305 1.7 3.505 2.59 ;
+      RECT 3.26 2.59 3.55 2.88 ;
   END
 END hoshake_c2r_1
 

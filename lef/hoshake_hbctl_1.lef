@@ -13,63 +13,60 @@ MACRO hoshake_hbctl_1
   PIN RIN
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.377 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 6.08 1.69 6.34 1.85 ;
         RECT 6.08 1.69 7.36 1.85 ;
-        RECT 6.13 1.69 7.31 1.85 ;
-        RECT 7.1 1.69 7.36 1.85 ;
     END
   END RIN
   PIN AOUT
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 8.08 1.69 8.69 1.85 ;
-        RECT 8.48 1.69 8.74 1.85 ;
+        RECT 8.08 1.69 8.74 1.85 ;
     END
   END AOUT
   PIN RESET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3445 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 4.04 1.69 4.81 1.85 ;
-        RECT 4.55 1.69 4.81 1.85 ;
     END
   END RESET_B
   PIN ROUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.795 0.5 1.955 1.1 ;
-        RECT 1.795 0.94 1.955 2.5 ;
-        RECT 1.795 1.28 1.955 2.16 ;
-        RECT 1.795 2.34 1.955 3.28 ;
+        RECT 1.795 0.5 1.955 3.28 ;
     END
   END ROUT
   PIN AIN
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.815 0.5 2.975 1.1 ;
-        RECT 2.815 0.94 2.975 2.5 ;
-        RECT 2.815 1.28 2.975 2.16 ;
-        RECT 2.815 2.34 2.975 3.28 ;
+        RECT 2.815 0.5 2.975 3.28 ;
     END
   END AIN
   PIN EN
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.7068 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.775 0.5 0.935 1.1 ;
-        RECT 0.775 0.94 0.935 2.5 ;
+        RECT 0.775 0.5 0.935 1.28 ;
         RECT 0.775 1.28 1.025 2.16 ;
-        RECT 0.775 2.34 0.935 3.28 ;
+        RECT 0.775 2.16 0.935 3.28 ;
     END
   END EN
   PIN VDD
@@ -78,21 +75,14 @@ MACRO hoshake_hbctl_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
+        RECT 0.265 2.34 0.425 3.56 ;
+        RECT 1.285 2.34 1.445 3.56 ;
+        RECT 2.305 2.34 2.465 3.56 ;
+        RECT 8.425 2.68 8.585 3.56 ;
+        RECT 3.835 3.02 3.995 3.56 ;
+        RECT 5.11 3.02 5.27 3.56 ;
+        RECT 7.405 3.02 7.565 3.56 ;
         RECT 0 3.56 9.6 4 ;
-        RECT 0.265 2.34 0.425 3.28 ;
-        RECT 0.265 3.23 0.425 3.78 ;
-        RECT 1.285 2.34 1.445 3.28 ;
-        RECT 1.285 3.23 1.445 3.78 ;
-        RECT 2.305 2.34 2.465 3.28 ;
-        RECT 2.305 3.23 2.465 3.78 ;
-        RECT 3.835 3.02 3.995 3.28 ;
-        RECT 3.835 3.23 3.995 3.78 ;
-        RECT 5.11 3.02 5.27 3.28 ;
-        RECT 5.11 3.23 5.27 3.78 ;
-        RECT 7.405 3.02 7.565 3.28 ;
-        RECT 7.405 3.23 7.565 3.78 ;
-        RECT 8.425 2.68 8.585 3.28 ;
-        RECT 8.425 3.23 8.585 3.78 ;
     END
   END VDD
   PIN VSS
@@ -102,72 +92,57 @@ MACRO hoshake_hbctl_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 9.6 0.22 ;
-        RECT 0.265 0 0.425 0.55 ;
-        RECT 0.265 0.5 0.425 1.1 ;
-        RECT 1.285 0 1.445 0.55 ;
-        RECT 1.285 0.5 1.445 1.1 ;
-        RECT 2.305 0 2.465 0.55 ;
-        RECT 2.305 0.5 2.465 1.1 ;
-        RECT 3.835 0 3.995 0.55 ;
-        RECT 3.835 0.5 3.995 1.1 ;
-        RECT 4.855 0 5.015 0.55 ;
-        RECT 4.855 0.5 5.015 0.76 ;
-        RECT 8.425 0 8.585 0.55 ;
-        RECT 8.425 0.5 8.585 1.1 ;
+        RECT 0.265 0.22 0.425 1.1 ;
+        RECT 1.285 0.22 1.445 1.1 ;
+        RECT 2.305 0.22 2.465 1.1 ;
+        RECT 3.835 0.22 3.995 1.1 ;
+        RECT 4.855 0.22 5.015 0.76 ;
+        RECT 8.425 0.22 8.585 1.1 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.205 1.285 1.415 1.715 ;
-      RECT 1.23 1.37 1.39 1.63 ;
-      RECT 3.3 1.285 3.51 1.715 ;
-      RECT 3.325 0.5 3.485 1.1 ;
-      RECT 3.325 0.94 3.485 2.5 ;
-      RECT 3.325 1.35 6.8 1.51 ;
-      RECT 3.325 2.34 3.485 3.28 ;
-      RECT 3.68 1.78 3.84 2.04 ;
-      RECT 3.68 1.83 3.84 2.53 ;
-      RECT 3.68 2.37 6.545 2.53 ;
-      RECT 4.345 0.5 4.505 1.1 ;
-      RECT 4.345 1.01 8.075 1.17 ;
-      RECT 4.345 2.37 4.505 3.1 ;
-      RECT 4.345 2.68 4.505 3.28 ;
       RECT 5.34 0.4 5.55 0.83 ;
-      RECT 5.365 0.5 5.525 0.76 ;
-      RECT 5.57 2.03 5.83 2.19 ;
-      RECT 5.62 2.03 9.095 2.19 ;
-      RECT 5.875 0.5 6.035 0.76 ;
-      RECT 5.875 0.68 6.035 1.17 ;
       RECT 6.36 0.4 6.57 0.83 ;
-      RECT 6.36 2.52 6.57 2.95 ;
-      RECT 6.385 0.5 6.545 0.76 ;
-      RECT 6.385 2.37 6.545 3.1 ;
-      RECT 6.385 3.02 6.545 3.28 ;
-      RECT 6.58 1.35 6.84 1.51 ;
       RECT 6.87 0.4 7.08 0.83 ;
-      RECT 6.895 0.5 7.055 0.76 ;
-      RECT 6.895 2.37 7.055 3.1 ;
+      RECT 3.325 0.5 3.485 1.285 ;
+      RECT 4.345 0.5 4.505 1.01 ;
+      RECT 5.875 0.5 6.035 1.01 ;
+      RECT 7.915 0.5 8.075 1.01 ;
+      RECT 8.935 0.5 9.095 2.03 ;
+      RECT 4.345 1.01 8.075 1.17 ;
+      RECT 1.205 1.285 1.415 1.715 ;
+      RECT 3.3 1.285 3.51 1.35 ;
+      RECT 3.3 1.35 6.84 1.51 ;
+      RECT 3.3 1.51 3.51 1.715 ;
+      RECT 3.325 1.715 3.485 3.28 ;
+      RECT 3.68 1.78 3.84 2.37 ;
+      RECT 5.57 2.03 9.095 2.19 ;
+      RECT 8.935 2.19 9.095 3.28 ;
+      RECT 3.68 2.37 6.545 2.52 ;
       RECT 6.895 2.37 8.075 2.53 ;
-      RECT 6.895 3.02 7.055 3.28 ;
-      RECT 7.61 2.03 7.87 2.19 ;
-      RECT 7.915 0.5 8.075 1.1 ;
-      RECT 7.915 2.37 8.075 3.1 ;
-      RECT 7.915 3.02 8.075 3.28 ;
-      RECT 8.935 0.5 9.095 1.1 ;
-      RECT 8.935 0.94 9.095 2.5 ;
-      RECT 8.935 2.34 9.095 3.28 ;
+      RECT 3.68 2.52 6.57 2.53 ;
+      RECT 4.345 2.53 4.505 3.28 ;
+      RECT 6.36 2.53 6.57 2.95 ;
+      RECT 6.895 2.53 7.055 3.28 ;
+      RECT 7.915 2.53 8.075 3.28 ;
+      RECT 6.385 2.95 6.545 3.28 ;
     LAYER Metal2 ;
-      RECT 1.165 1.355 1.455 1.645 ;
-      RECT 1.21 1.4 3.505 1.6 ;
-      RECT 3.26 1.355 3.55 1.645 ;
-      RECT 5.3 0.47 5.59 0.76 ;
-      RECT 5.345 0.515 6.565 0.715 ;
-      RECT 6.32 0.47 6.61 0.76 ;
-      RECT 6.32 2.59 6.61 2.88 ;
-      RECT 6.365 1.5 6.565 2.835 ;
-      RECT 6.365 1.5 7.075 1.7 ;
+      RECT 5.3 0.47 5.59 0.515 ;
+      RECT 6.32 0.47 6.61 0.515 ;
       RECT 6.83 0.47 7.12 0.76 ;
-      RECT 6.875 0.515 7.075 1.7 ;
+      RECT 5.3 0.515 6.61 0.715 ;
+      RECT 5.3 0.715 5.59 0.76 ;
+      RECT 6.32 0.715 6.61 0.76 ;
+      RECT 6.875 0.76 7.075 1.5 ;
+      RECT 1.165 1.355 1.455 1.4 ;
+      RECT 3.26 1.355 3.55 1.4 ;
+      RECT 1.165 1.4 3.55 1.6 ;
+      RECT 6.365 1.5 7.075 1.7 ;
+      RECT 1.165 1.6 1.455 1.645 ;
+      RECT 3.26 1.6 3.55 1.645 ;
+      RECT 6.365 1.7 6.565 2.59 ;
+      RECT 6.32 2.59 6.61 2.88 ;
   END
 END hoshake_hbctl_1
 

@@ -5,6 +5,7 @@ import collections
 import json
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -186,6 +187,7 @@ def test_failure_removes_stale_outputs(tmp_path):
     ("narrow_contact.recipe", "too narrow for a contact"),
     ("vdd_on_nmos.recipe", "VDD on the wrong diffusion"),
     ("no_such.recipe", "cannot read recipe"),
+    ("input_no_gate.recipe", "input pin B of test_input_no_gate drives no gate"),
 ])
 def test_bad_recipe_stops(tmp_path, case, words):
     result, outputs = generate(tmp_path, CASES / case)
@@ -234,3 +236,126 @@ def test_device_compare_refuses_garbled_input(tmp_path):
     schematic.write_text(".subckt cell A Y VDD VSS\nR1 A Y 1k\n.ends\n")
     with pytest.raises(device_compare.DeviceError):
         device_compare.schematic_devices(schematic, "cell")
+
+
+# ===========================================================================
+# LEF abstracts: clean shapes and antenna figures
+# ===========================================================================
+
+def read_lef(path):
+    """Rectangles in nm by (owner, layer) and antenna lines by pin, where the
+    owner is a pin name or OBS."""
+    boxes, antenna, owner, layer = collections.defaultdict(list), collections.defaultdict(dict), None, None
+    for line in pathlib.Path(path).read_text().splitlines():
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] == "PIN":
+            owner = words[1]
+        elif words[0] == "OBS":
+            owner = "OBS"
+        elif words[0] == "LAYER" and owner:
+            layer = words[1]
+        elif words[0] == "RECT":
+            assert owner and layer, f"RECT outside a PIN or OBS layer: {line}"
+            boxes[(owner, layer)].append(tuple(round(float(value) * 1000) for value in words[1:5]))
+        elif words[0] in ("ANTENNAGATEAREA", "ANTENNADIFFAREA", "ANTENNAMODEL"):
+            antenna[owner][words[0]] = words[1]
+            if words[0] != "ANTENNAMODEL":
+                assert words[2:] == ["LAYER", "Metal1"], line
+    return boxes, antenna
+
+
+def overlaps(boxes):
+    return [(a, b) for index, a in enumerate(boxes) for b in boxes[index + 1:]
+            if max(a[0], b[0]) < min(a[2], b[2]) and max(a[1], b[1]) < min(a[3], b[3])]
+
+
+def gate_area_by_net(schematic, cell):
+    """W x L in nm2 summed by gate net, read from the hand-written schematic."""
+    area, inside = collections.Counter(), False
+    for line in schematic.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            sizes = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+            area[words[2]] += device_compare.to_nm(sizes["w"]) * device_compare.to_nm(sizes["l"])
+    return area
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lef_shapes_do_not_overlap(cell):
+    boxes, _ = read_lef(ROOT / "build" / "lef" / f"{cell}.lef")
+    assert boxes
+    for (owner, layer), found in boxes.items():
+        assert overlaps(found) == [], f"{owner} {layer}"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lef_metal_equals_gds(cell):
+    boxes, _ = read_lef(ROOT / "build" / "lef" / f"{cell}.lef")
+    layout = kdb.Layout()
+    layout.read(str(ROOT / "build" / "gds" / f"{cell}.gds"))
+    top = layout.top_cells()[0]
+    for name, number in (("Metal1", 8), ("Metal2", 10)):
+        drawn = kdb.Region(top.begin_shapes_rec(layout.layer(number, 0)))
+        written = kdb.Region()
+        for (owner, layer), found in boxes.items():
+            if layer == name:
+                for box in found:
+                    written.insert(kdb.Box(*box))
+        assert (drawn ^ written).is_empty(), f"{name} of the LEF differs from the GDS"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lef_gate_area_matches_schematic(cell):
+    _, antenna = read_lef(ROOT / "build" / "lef" / f"{cell}.lef")
+    expected = gate_area_by_net(ROOT / "cells" / cell / f"{cell}.spice", cell)
+    lef = (ROOT / "build" / "lef" / f"{cell}.lef").read_text()
+    directions = re.findall(r"PIN (\S+)\n    DIRECTION (\S+) ;", lef)
+    inputs = [name for name, direction in directions if direction == "INPUT"]
+    outputs = [name for name, direction in directions if direction == "OUTPUT"]
+    assert inputs and outputs
+    for pin in inputs:
+        assert antenna[pin]["ANTENNAMODEL"] == "OXIDE1"
+        assert round(float(antenna[pin]["ANTENNAGATEAREA"]) * 1e6) == expected[pin], pin
+    for pin in outputs:
+        assert float(antenna[pin]["ANTENNADIFFAREA"]) > 0, pin
+
+
+def test_lef_antenna_hand_count():
+    """hoshake_ac2p_1 counted by hand from its schematic and the kit's rules.
+
+    A gates two 0.96 um NMOS and two 0.90 um PMOS fingers, all 0.13 um long:
+    (2 x 0.96 + 2 x 0.90) x 0.13 = 0.4836 um2. P gates two 0.96 um NMOS and
+    one 0.40 um PMOS: (1.92 + 0.40) x 0.13 = 0.3016 um2. Q is the shared drain
+    of the two output inverter fingers, 0.75 um NMOS and 1.00 um PMOS, between
+    gate edges Cnt_f + Cnt_a + Cnt_f = 0.11 + 0.16 + 0.11 = 0.38 um apart:
+    0.38 x (0.75 + 1.00) = 0.665 um2.
+    """
+    _, antenna = read_lef(ROOT / "build" / "lef" / "hoshake_ac2p_1.lef")
+    assert antenna["A"] == {"ANTENNAMODEL": "OXIDE1", "ANTENNAGATEAREA": "0.4836"}
+    assert antenna["P"] == {"ANTENNAMODEL": "OXIDE1", "ANTENNAGATEAREA": "0.3016"}
+    assert antenna["Q"] == {"ANTENNADIFFAREA": "0.665"}
+
+
+def test_lef_of_overlapping_pin_shapes_is_clean(tmp_path):
+    """The A pin (430..590 x 1570..2100), its poly contact pad (435..595 x
+    1570..1830) and a stub (435..720 x 1765..1925) merge into three slabs.
+    A gates 0.50 + 0.75 um at 0.13 um: 0.1625 um2. Y is the end diffusion,
+    Cnt_f + Cnt_a + Cnt_c = 0.34 um from the gate edge: 0.34 x 1.25 = 0.425 um2.
+    """
+    result, outputs = generate(tmp_path, CASES / "overlapping_pins.recipe")
+    assert result.returncode == 0, result.stderr
+    boxes, antenna = read_lef(outputs["lef"])
+    for key, found in boxes.items():
+        assert overlaps(found) == [], key
+    assert sorted(boxes[("A", "Metal1")]) == [(430, 1570, 595, 1765), (430, 1765, 720, 1925),
+                                              (430, 1925, 590, 2100)]
+    assert antenna["A"]["ANTENNAGATEAREA"] == "0.1625"
+    assert antenna["Y"]["ANTENNADIFFAREA"] == "0.425"

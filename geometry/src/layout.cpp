@@ -9,9 +9,11 @@
 #include <cstdio>
 #include <fstream>
 #include <iomanip>
+#include <iterator>
 #include <map>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 namespace hoshake {
 
@@ -21,6 +23,64 @@ void CellLayout::add(const std::string &layer, Rect box, const std::string &net)
   if (box.y0 > box.y1)
     std::swap(box.y0, box.y1);
   shapes.push_back({layer, box, net});
+}
+
+// ===========================================================================
+// Rectangle union
+// ===========================================================================
+
+std::vector<Rect> merge_rects(const std::vector<Rect> &boxes) {
+  std::set<int> edges;
+  for (const auto &box : boxes)
+    if (box.x0 < box.x1 && box.y0 < box.y1) {
+      edges.insert(box.y0);
+      edges.insert(box.y1);
+    }
+
+  // An x interval that repeats in the next slab grows upwards; one that
+  // stops is closed, so every output rectangle is as tall as it can be.
+  std::vector<Rect> merged;
+  std::map<std::pair<int, int>, int> open;
+  for (auto bottom = edges.begin(); bottom != edges.end() && std::next(bottom) != edges.end(); ++bottom) {
+    int y0 = *bottom, y1 = *std::next(bottom);
+    std::vector<std::pair<int, int>> spans;
+    for (const auto &box : boxes)
+      if (box.x0 < box.x1 && box.y0 <= y0 && box.y1 >= y1)
+        spans.push_back({box.x0, box.x1});
+    std::sort(spans.begin(), spans.end());
+    std::vector<std::pair<int, int>> joined;
+    for (const auto &span : spans) {
+      if (!joined.empty() && span.first <= joined.back().second)
+        joined.back().second = std::max(joined.back().second, span.second);
+      else
+        joined.push_back(span);
+    }
+
+    std::map<std::pair<int, int>, int> next;
+    for (const auto &span : joined) {
+      auto found = open.find(span);
+      next[span] = found == open.end() ? y0 : found->second;
+    }
+    for (const auto &[span, start] : open)
+      if (!next.count(span))
+        merged.push_back({span.first, start, span.second, y0});
+    open = std::move(next);
+  }
+  if (!edges.empty())
+    for (const auto &[span, start] : open)
+      merged.push_back({span.first, start, span.second, *edges.rbegin()});
+
+  std::sort(merged.begin(), merged.end(), [](const Rect &a, const Rect &b) {
+    return std::tie(a.y0, a.x0, a.y1, a.x1) < std::tie(b.y0, b.x0, b.y1, b.x1);
+  });
+  return merged;
+}
+
+long long union_area(const std::vector<Rect> &boxes) {
+  long long area = 0;
+  for (const auto &box : merge_rects(boxes))
+    area += static_cast<long long>(box.width()) * box.height();
+  return area;
 }
 
 // ===========================================================================
@@ -180,11 +240,39 @@ std::string rect_line(const Rect &b) {
   return "RECT " + um(b.x0) + " " + um(b.y0) + " " + um(b.x1) + " " + um(b.y1) + " ;";
 }
 
-struct RectLess {
-  bool operator()(const Rect &a, const Rect &b) const {
-    return std::tie(a.x0, a.y0, a.x1, a.y1) < std::tie(b.x0, b.y0, b.x1, b.y1);
+// Square microns from square nanometres, exact and without trailing zeros
+std::string um2(long long nm2) {
+  std::ostringstream text;
+  text << nm2 / 1000000 << "." << std::setw(6) << std::setfill('0') << nm2 % 1000000;
+  std::string value = text.str();
+  while (value.back() == '0')
+    value.pop_back();
+  if (value.back() == '.')
+    value.pop_back();
+  return value;
+}
+
+// Antenna figures of a signal pin in the form of the kit's LEF
+std::string antenna_lines(const CellLayout &cell, const Pin &pin) {
+  if (pin.use != PinUse::Signal)
+    return "";
+  if (pin.direction == "INPUT") {
+    long long gate = 0;
+    for (const auto &device : cell.devices)
+      if (device.gate == pin.name)
+        gate += static_cast<long long>(device.width) * device.length;
+    if (!gate)
+      throw KitError("input pin " + pin.name + " of " + cell.name + " drives no gate");
+    return "    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA " + um2(gate) + " LAYER Metal1 ;\n";
   }
-};
+  if (pin.direction == "OUTPUT") {
+    auto found = cell.diffusion_area.find(pin.name);
+    if (found == cell.diffusion_area.end() || !found->second)
+      throw KitError("output pin " + pin.name + " of " + cell.name + " has no diffusion");
+    return "    ANTENNADIFFAREA " + um2(found->second) + " LAYER Metal1 ;\n";
+  }
+  return "";
+}
 
 }  // namespace
 
@@ -193,13 +281,13 @@ void write_lef(const CellLayout &cell, const Kit &kit, const std::string &path) 
   if (!out)
     throw KitError("cannot write " + path);
 
-  // Metal by net
-  std::map<std::string, std::map<std::string, std::set<Rect, RectLess>>> metal;
+  // Metal by net, as the union of its shapes
+  std::map<std::string, std::map<std::string, std::vector<Rect>>> metal;
   for (const auto &shape : cell.shapes) {
     if (shape.layer != "Metal1.drawing" && shape.layer != "Metal2.drawing")
       continue;
     std::string layer = shape.layer.substr(0, shape.layer.find('.'));
-    metal[shape.net][layer].insert(shape.box);
+    metal[shape.net][layer].push_back(shape.box);
   }
 
   out << "# " << cell.name << ".lef: written by the hoshake geometry core (geometry/)\n";
@@ -219,26 +307,27 @@ void write_lef(const CellLayout &cell, const Kit &kit, const std::string &path) 
         << " ;\n";
     if (pin.use != PinUse::Signal)
       out << "    SHAPE ABUTMENT ;\n";
+    out << antenna_lines(cell, pin);
     out << "    PORT\n";
     for (const auto &[layer, boxes] : metal[pin.name]) {
       out << "      LAYER " << layer << " ;\n";
-      for (const auto &box : boxes)
+      for (const auto &box : merge_rects(boxes))
         out << "        " << rect_line(box) << "\n";
     }
     out << "    END\n  END " << pin.name << "\n";
   }
 
   // Internal metal
-  std::map<std::string, std::set<Rect, RectLess>> blocked;
+  std::map<std::string, std::vector<Rect>> blocked;
   for (const auto &[net, layers] : metal)
     if (!pin_nets.count(net))
       for (const auto &[layer, boxes] : layers)
-        blocked[layer].insert(boxes.begin(), boxes.end());
+        blocked[layer].insert(blocked[layer].end(), boxes.begin(), boxes.end());
   if (!blocked.empty()) {
     out << "  OBS\n";
     for (const auto &[layer, boxes] : blocked) {
       out << "    LAYER " << layer << " ;\n";
-      for (const auto &box : boxes)
+      for (const auto &box : merge_rects(boxes))
         out << "      " << rect_line(box) << "\n";
     }
     out << "  END\n";

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -52,9 +53,14 @@ struct CellLayout {
   std::vector<Label> labels;
   std::vector<Pin> pins;
   std::vector<Device> devices;
+  std::map<std::string, long long> diffusion_area;  // nm2 of contacted Activ by net
 
   void add(const std::string &layer, Rect box, const std::string &net = "");
 };
+
+// Union of rectangles as non-overlapping rectangles, slab by slab in y
+std::vector<Rect> merge_rects(const std::vector<Rect> &boxes);
+long long union_area(const std::vector<Rect> &boxes);
 
 void write_gds(const CellLayout &cell, const Kit &kit, const std::string &path);
 void write_lef(const CellLayout &cell, const Kit &kit, const std::string &path);

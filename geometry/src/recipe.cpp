@@ -285,6 +285,7 @@ private:
   void place_columns();
   void draw_frame();
   void draw_side(bool nmos);
+  void measure_diffusion(bool nmos);
   void draw_gates();
   void draw_routes();
   void draw_pins();
@@ -301,6 +302,7 @@ private:
   const Template &t_;
   std::vector<DiffColumn> diffs_;
   std::vector<GateColumn> gates_;
+  std::vector<Rect> activ_[2];  // device Activ of the NMOS and PMOS strips
   CellLayout cell_;
 };
 
@@ -452,6 +454,7 @@ void Builder::draw_side(bool nmos) {
       x1 = std::max(x1, gate.x + reach);
     auto [y0, y1] = band(width_of(gate, nmos));
     cell_.add("Activ.drawing", {x0, y0, x1, y1});
+    activ_[nmos ? 0 : 1].push_back({x0, y0, x1, y1});
 
     Device device;
     device.name = std::string(nmos ? "MN" : "MP") + std::to_string(k);
@@ -507,6 +510,40 @@ void Builder::draw_side(bool nmos) {
         cell_.add("Metal1.drawing", {spot.x - contact / 2, high, spot.x + contact / 2, cell_.height}, "VDD");
       if ((spot.net == "VSS" && !nmos) || (spot.net == "VDD" && nmos))
         fail(path_, column.line, spot.net + " on the wrong diffusion");
+    }
+  }
+}
+
+// Contacted diffusion of each net, for the LEF's antenna figures. A column
+// owns the Activ between the gate edges on either side of it; where the
+// neighbour column has no device on this side, the gate centre bounds it.
+void Builder::measure_diffusion(bool nmos) {
+  const std::vector<Rect> &strip = activ_[nmos ? 0 : 1];
+  int half = rule("Gat_a") / 2;
+  const int far = 1 << 30;
+  auto clipped_area = [&](int left, int right) {
+    std::vector<Rect> inside;
+    for (const auto &box : strip)
+      if (std::max(box.x0, left) < std::min(box.x1, right))
+        inside.push_back({std::max(box.x0, left), box.y0, std::min(box.x1, right), box.y1});
+    return union_area(inside);
+  };
+
+  for (size_t k = 0; k < diffs_.size(); ++k) {
+    const DiffColumn &column = diffs_[k];
+    const Node &here = nmos ? column.n : column.p;
+    if (!here.present || !here.contact)
+      continue;
+    int left = -far, right = far;
+    if (k > 0)
+      left = gates_[k - 1].x + (has_device(gates_[k - 1], nmos) ? half : 0);
+    if (k < gates_.size())
+      right = gates_[k].x - (has_device(gates_[k], nmos) ? half : 0);
+    if (here.split) {
+      cell_.diffusion_area[here.net] += clipped_area(left, column.mid);
+      cell_.diffusion_area[here.right_net] += clipped_area(column.mid, right);
+    } else {
+      cell_.diffusion_area[here.net] += clipped_area(left, right);
     }
   }
 }
@@ -623,6 +660,8 @@ CellLayout Builder::build() {
   draw_frame();
   draw_side(true);
   draw_side(false);
+  measure_diffusion(true);
+  measure_diffusion(false);
   draw_gates();
   draw_routes();
   draw_pins();
