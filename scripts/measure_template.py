@@ -13,6 +13,7 @@ import sys
 import textwrap
 import xml.etree.ElementTree as ElementTree
 from collections import Counter
+from fractions import Fraction
 from pathlib import Path
 
 try:
@@ -28,6 +29,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 SIDE_WINDOW = 550
 FAR = 100000
+LANDING_VIAS = ("Via1_YX", "Via1_XX")
+LANDING_LAYER = "Metal1"
 
 LAYER_NAMES = {
     "Activ":       "Activ.drawing",
@@ -154,6 +157,37 @@ def read_tracks(path):
     return int(units), nm(pitch), nm(offset)
 
 
+def read_landings(path):
+    """Metal1 rectangle of each landing via, as (width, height) in nm."""
+    found, name, layer = {}, None, None
+    for words in lef_statements(path):
+        keyword = words[0].upper()
+        if keyword == "VIA" and len(words) >= 2 and words[1] in LANDING_VIAS:
+            name, layer = words[1], None
+            found[name] = {"default": "DEFAULT" in words[2:], "rects": []}
+        elif name and keyword == "END" and words[1:2] == [name]:
+            name = None
+        elif name and keyword == "LAYER":
+            layer = words[1] if len(words) >= 2 else None
+        elif name and keyword == "RECT" and layer == LANDING_LAYER:
+            found[name]["rects"].append([nm(lef_number(words, index, path))
+                                         for index in range(1, 5)])
+    landings = {}
+    for via in LANDING_VIAS:
+        entry = found.get(via)
+        if entry is None or not entry["default"]:
+            raise MeasureError(f"no DEFAULT VIA {via} in {path}")
+        if len(entry["rects"]) != 1:
+            raise MeasureError(f"VIA {via} in {path} has {len(entry['rects'])} "
+                               f"{LANDING_LAYER} RECTs, one expected")
+        left, bottom, right, top = entry["rects"][0]
+        if left + right or bottom + top or right <= 0 or top <= 0:
+            raise MeasureError(f"VIA {via} in {path}: {LANDING_LAYER} RECT is not centred "
+                               f"on the via origin")
+        landings[via] = (right - left, top - bottom)
+    return landings
+
+
 def nm(microns):
     return int(round(microns * 1000))
 
@@ -224,7 +258,7 @@ def cell_texts(layout, cell, layer):
     return result
 
 
-def measure_cell(layout, cell, layers, site, outline, grid, offset):
+def measure_cell(layout, cell, layers, site, outline, grid, offset, landings):
     def region(key):
         index = layout.find_layer(*layers[key])
         if index is None:
@@ -302,6 +336,8 @@ def measure_cell(layout, cell, layers, site, outline, grid, offset):
         if set(names) & supplies:
             continue
         pins.append({"names": names, "margin": pin_margin(polygon, width, grid, offset),
+                     "landing": pin_landing(polygon_rings(polygon), width, grid, offset,
+                                            landings),
                      "cell": cell.name})
     result["pins"] = pins
     return result
@@ -323,13 +359,152 @@ def pin_margin(polygon, width, grid, offset):
             else:
                 joined.append([left, right])
         for left, right in joined:
-            first = max(1, math.ceil((left - offset) / grid))
+            first = math.ceil((max(left, 1) - offset) / grid)
             track = first * grid + offset
             while track <= right and track < width:
                 margin = min(track - left, right - track)
                 best = margin if best is None else max(best, margin)
                 track += grid
     return best
+
+
+# ---------------------------------------------------------------------------
+# Via landing on a pin
+# ---------------------------------------------------------------------------
+
+def polygon_rings(polygon):
+    hull = [(point.x, point.y) for point in polygon.each_point_hull()]
+    holes = [[(point.x, point.y) for point in polygon.each_point_hole(index)]
+             for index in range(polygon.holes())]
+    return [hull] + holes
+
+
+def shape_slabs(shape):
+    """Slices between vertex heights as (bottom, top, spans).
+
+    Each span holds its left and right edge x at the bottom and at the top of
+    the slice. Slanted edges stay straight within a slice, so a strip is held
+    over the part of the slice where both edges are outside it."""
+    edges = [(start, end) for ring in shape for start, end in zip(ring, ring[1:] + ring[:1])
+             if start[1] != end[1]]
+    levels = sorted({y for ring in shape for _, y in ring})
+    result = []
+    for bottom, top in zip(levels, levels[1:]):
+        middle = Fraction(bottom + top, 2)
+        crossings = []
+        for (x0, y0), (x1, y1) in edges:
+            if min(y0, y1) < middle < max(y0, y1):
+                slope = Fraction(x1 - x0, y1 - y0)
+                crossings.append((x0 + (middle - y0) * slope, x0 + (bottom - y0) * slope,
+                                  x0 + (top - y0) * slope))
+        crossings.sort()
+        spans = []
+        for start, end in zip(crossings[::2], crossings[1::2]):
+            # touching spans are one (a keyhole cut, or two rectangles)
+            if spans and start[0] <= spans[-1][1][0]:
+                spans[-1][1] = end
+            else:
+                spans.append([start, end])
+        result.append((bottom, top, [(start[1:], end[1:]) for start, end in spans]))
+    return result
+
+
+def below(edge, bound, bottom, top):
+    """Part of [bottom, top] where an edge given at both ends is at most bound."""
+    at_bottom, at_top = edge[0] - bound, edge[1] - bound
+    if at_bottom <= 0 and at_top <= 0:
+        return bottom, top
+    if at_bottom > 0 and at_top > 0:
+        return None
+    crossing = bottom + (top - bottom) * Fraction(-at_bottom) / (at_top - at_bottom)
+    return (bottom, crossing) if at_bottom <= 0 else (crossing, top)
+
+
+def tallest_strip(slabs, left, right):
+    """Greatest height of the strip x in [left, right] held by the shape, None if none."""
+    runs = []
+    for bottom, top, spans in slabs:
+        for left_edge, right_edge in spans:
+            inner = below(left_edge, left, bottom, top)
+            outer = below((-right_edge[0], -right_edge[1]), -right, bottom, top)
+            if inner and outer and max(inner[0], outer[0]) <= min(inner[1], outer[1]):
+                runs.append((max(inner[0], outer[0]), min(inner[1], outer[1])))
+    runs.sort()
+    best, current = None, None
+    for low, high in runs:
+        if current and low <= current[1]:
+            current[1] = max(current[1], high)
+        else:
+            current = [low, high]
+        best = current[1] - current[0] if best is None else max(best, current[1] - current[0])
+    return best
+
+
+def greatest(low, high, holds):
+    """Greatest whole number in [low, high] for which a falling predicate holds."""
+    if low > high or not holds(low):
+        return None
+    while low < high:
+        middle = (low + high + 1) // 2
+        if holds(middle):
+            low = middle
+        else:
+            high = middle - 1
+    return low
+
+
+def pin_landing(shape, width, grid, offset, landings):
+    """Room for each landing centred on an interior track of a pin shape.
+
+    Returns the margin, the greatest distance by which a landing can grow on
+    every side and still fit on a track (negative when it must shrink, None
+    when not even a line fits), and for each landing the widest room at its
+    full height and the tallest room at its full width. None if no track
+    crosses the shape's extent."""
+    xs = [x for x, _ in shape[0]]
+    low_x, high_x = min(xs), max(xs)
+    first = -((offset - low_x) // grid)
+    tracks = [track for track in range(first * grid + offset, high_x + 1, grid)
+              if 0 < track < width]
+    if not tracks:
+        return None
+    slabs = shape_slabs(shape)
+
+    def holds(track, half, height):
+        found = tallest_strip(slabs, track - half, track + half)
+        return found is not None and found >= height
+
+    margin, rooms = None, []
+    for name, (landing_width, landing_height) in sorted(landings.items()):
+        room_width = room_height = 0
+        for track in tracks:
+            reach = min(track - low_x, high_x - track)
+            half = Fraction(landing_width, 2)
+            height = tallest_strip(slabs, track - half, track + half)
+            room_height = max(room_height, math.floor(height or 0))
+            widest = greatest(0, 2 * reach, lambda across: holds(
+                track, Fraction(across, 2), landing_height))
+            room_width = max(room_width, widest or 0)
+            grown = greatest(-(min(landing_width, landing_height) // 2),
+                             math.floor(reach - half),
+                             lambda grow: holds(track, half + grow, landing_height + 2 * grow))
+            if grown is not None and (margin is None or grown > margin):
+                margin = grown
+        rooms.append((name, room_width, room_height))
+    return margin, tuple(rooms)
+
+
+def landing_fits(landing, landings):
+    return landing is not None and any(room_height >= landings[name][1]
+                                       for name, _, room_height in landing[1])
+
+
+def landing_rooms(landing, landings):
+    if landing is None:
+        return "no track in reach"
+    return ", ".join(f"{name} {landings[name][0]} x {landings[name][1]} has room for "
+                     f"{room_width} x {landings[name][1]} or {landings[name][0]} x {room_height}"
+                     for name, room_width, room_height in landing[1])
 
 
 # ---------------------------------------------------------------------------
@@ -358,7 +533,7 @@ def summarise_overhang(target, values, name, side_word):
             for (cell, side), found in sorted(others.items()) if found < target["overhang"]]
 
 
-def summarise(cells, site, grid, exceptions):
+def summarise(cells, site, grid, landings, exceptions):
     names = sorted(cells)
     sides = [(name, side) for name in names for side in ("left", "right")]
 
@@ -472,14 +647,24 @@ def summarise(cells, site, grid, exceptions):
                        for name, pin in pins if pin["margin"] is None)
     for entry in off_track:
         exceptions.append(f"pin: {entry} covers no x = k*{grid} track")
+    landed = sorted((pin["landing"][0], f"{name} {'/'.join(pin['names'])}")
+                    for name, pin in pins if landing_fits(pin["landing"], landings))
+    no_landing = sorted((f"{name} {'/'.join(pin['names']) or '(no label)'}", pin["landing"])
+                        for name, pin in pins
+                        if pin["margin"] is not None and not landing_fits(pin["landing"],
+                                                                          landings))
+    for entry, landing in no_landing:
+        exceptions.append(f"pin: {entry} holds no Via1 landing on an x = k*{grid} track "
+                          f"({landing_rooms(landing, landings)})")
     unlabelled = sorted(name for name, pin in pins if not pin["names"])
     for name in unlabelled:
         exceptions.append(f"pin: {name} has a Metal1.pin shape without a label")
 
     return {
         "rails": rails, "labels": labels, "nwell": nwell, "psd": psd, "ties": ties,
-        "pins": {"count": len(pins), "covered": len(covered),
-                 "least_margin": covered[0] if covered else (None, ""), "off_track": off_track},
+        "pins": {"count": len(pins), "covered": len(covered), "off_track": off_track,
+                 "landed": len(landed), "least_landing": landed[0] if landed else (None, ""),
+                 "no_landing": [entry for entry, _ in no_landing]},
         "off_site": off_site, "outline_bad": outline_bad,
     }
 
@@ -502,6 +687,7 @@ def measure_library(files):
     if not macros:
         raise MeasureError(f"no MACRO found in {files['lef']}")
     units, grid, offset = read_tracks(files["tech_lef"])
+    landings = read_landings(files["tech_lef"])
 
     layout = db.Layout()
     try:
@@ -531,14 +717,15 @@ def measure_library(files):
                 outline = (nm(float(macro["SIZE"][0])), nm(float(macro["SIZE"][2])))
             except (KeyError, IndexError, ValueError):
                 raise MeasureError(f"malformed SIZE for MACRO {cell.name} in {files['lef']}")
-        cells[cell.name] = measure_cell(layout, cell, layers, site, outline, grid, offset)
+        cells[cell.name] = measure_cell(layout, cell, layers, site, outline, grid, offset,
+                                        landings)
     if not cells:
         raise MeasureError(f"no cell with a {site[1]} nm prBoundary in {files['gds']}")
 
-    summary = summarise(cells, site, grid, exceptions)
+    summary = summarise(cells, site, grid, landings, exceptions)
     return {"layers": layers, "site": site, "site_source": site_source, "grid": grid,
-            "offset": offset, "units": units, "cells": cells, "summary": summary,
-            "exceptions": exceptions}
+            "offset": offset, "landings": landings, "units": units, "cells": cells,
+            "summary": summary, "exceptions": exceptions}
 
 
 # ---------------------------------------------------------------------------
@@ -600,11 +787,16 @@ def build_template(files, result):
         "well_tie": tie(ties["well"]),
         "pins": {"layer": "Metal1", "x_grid": result["grid"], "x_offset": result["offset"],
                  "track_source": "Metal2 PITCH and OFFSET in sg13g2_tech.lef",
+                 "landing": {name: list(size) for name, size in result["landings"].items()},
+                 "landing_source": f"{LANDING_LAYER} RECT of the DEFAULT VIAs "
+                                   f"{' and '.join(LANDING_VIAS)} in sg13g2_tech.lef",
                  "signal_pins": summary["pins"]["count"],
                  "pins_on_track": summary["pins"]["covered"],
-                 "least_margin": summary["pins"]["least_margin"][0],
-                 "least_margin_pin": summary["pins"]["least_margin"][1],
-                 "pins_off_track": summary["pins"]["off_track"]},
+                 "pins_off_track": summary["pins"]["off_track"],
+                 "pins_with_landing": summary["pins"]["landed"],
+                 "least_landing_margin": summary["pins"]["least_landing"][0],
+                 "least_landing_margin_pin": summary["pins"]["least_landing"][1],
+                 "pins_without_landing": summary["pins"]["no_landing"]},
         "boundary": {"layer": "prBoundary", "datatype": layers["prBoundary"][1],
                      "gds_layer": layers["prBoundary"][0],
                      "cells_equal_outline": count - len(summary["outline_bad"])},
@@ -632,6 +824,14 @@ def rst_table(header, rows):
         lines.append("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
     lines.append(rule)
     return "\n".join(lines)
+
+
+def landing_note(pins):
+    missing = pins["pins_off_track"] + pins["pins_without_landing"]
+    if not missing:
+        return ""
+    return (f"\n\n{len(missing)} kit pins hold no landing and are kit exceptions "
+            f"(section 9).")
 
 
 def build_rst(template):
@@ -763,23 +963,36 @@ template fixes the pitch and offset of the contacts, not their number.
 
 Signal pins are Metal1.pin ({layer('Metal1.pin')}) shapes, labelled on
 Metal1.text ({layer('Metal1.text')}). Shapes carrying the rail labels are
-supply pins and are not counted. The pin grid is given in the following
-table.
+supply pins and are not counted. The tracks and the via landing are given in
+the following table.
 
 {rst_table(["Item", "Value"], [
     ["Track x", f"k * {pins['x_grid']}"
                 + (f" + {pins['x_offset']}" if pins["x_offset"] else "")
-                + ", k >= 1, inside the cell"],
+                + ", between the cell sides"],
     ["Track source", pins["track_source"]],
+] + [[f"{name} landing", f"{size[0]} x {size[1]}"] for name, size in pins["landing"].items()] + [
+    ["Landing source", pins["landing_source"]],
     ["Signal pins measured", pins["signal_pins"]],
     ["Pins covering a track", pins["pins_on_track"]],
-    ["Least margin of coverage", f"{pins['least_margin']} ({pins['least_margin_pin']})"],
+    ["Pins holding a landing", pins["pins_with_landing"]],
+    ["Least landing margin", f"{pins['least_landing_margin']} "
+                             f"({pins['least_landing_margin_pin']})"],
 ])}
 
-A pin covers a track when one horizontal slice of the pin shape spans the
-track x. The margin is the distance from the track to the nearer end of that
-slice, and the best track of each pin is kept. Tracks on the cell sides are
-not counted because they are shared with the neighbour cell.
+Every signal pin must hold a whole Via1 landing centred in x on a track, so
+that a Via1 from a Metal2 track can be dropped on it. The landing is the
+Metal1 rectangle of the via, width by height, in either orientation and at
+any height. Tracks on the cell sides are not counted because they are
+shared with the neighbour cell. The landing margin is the greatest distance
+by which the landing can grow on every side and still fit on a track, and
+the least margin over the pins that hold a landing is listed.
+
+A pin that holds a landing covers its track by at least half the landing
+width, so covering a track is no rule of its own. It is kept to tell a pin
+that misses every track from one that is too small around its track. The
+second kind is reported with the widest room it has at the landing height
+and the tallest room at the landing width.{landing_note(pins)}
 
 6. Checking a cell
 ------------------

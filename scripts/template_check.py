@@ -12,7 +12,7 @@ from pathlib import Path
 import gdstk
 import klayout.db as db
 
-from measure_template import cell_texts
+from measure_template import cell_texts, landing_fits, landing_rooms, pin_landing
 
 ROOT = Path(__file__).resolve().parent.parent
 FAR = 1000000
@@ -26,7 +26,7 @@ REQUIRED = {
     "psd":           ("pmos_bottom", "pmos_top", "tie_bottom", "tie_top", "overhang"),
     "substrate_tie": ("activ_bottom", "activ_top", "contact_pitch", "contact_offset"),
     "well_tie":      ("activ_bottom", "activ_top", "contact_pitch", "contact_offset"),
-    "pins":          ("layer", "x_grid", "x_offset"),
+    "pins":          ("layer", "x_grid", "x_offset", "landing", "landing_source"),
     "boundary":      ("gds_layer", "datatype"),
     "layers":        ("Activ", "NWell", "pSD", "Cont", "Metal1", "Metal1.pin", "Metal1.text"),
 }
@@ -67,9 +67,14 @@ def load_template(path):
                 if block == "layers":
                     good = isinstance(value, list) and len(value) == 2 and \
                         all(isinstance(number, int) for number in value)
+                elif key == "landing":
+                    good = isinstance(value, dict) and bool(value) and all(
+                        isinstance(size, list) and len(size) == 2 and
+                        all(isinstance(number, int) and number > 0 for number in size)
+                        for size in value.values())
                 else:
-                    good = isinstance(value, str if key in ("layer", "vss_label", "vdd_label")
-                                      else int)
+                    good = isinstance(value, str if key in ("layer", "vss_label", "vdd_label",
+                                                            "landing_source") else int)
                 if not good:
                     problems.append(f"{block}.{key} has an unusable value {value!r}")
         for name in (template["rail"]["layer"], template["pins"]["layer"] + ".pin",
@@ -220,7 +225,7 @@ def pin_margin(shape, width, grid, offset):
     best = None
     for _, _, spans in slabs(shape):
         for left, right in spans:
-            track = max(1, math.ceil((left - offset) / grid)) * grid + offset
+            track = math.ceil((max(left, 1) - offset) / grid) * grid + offset
             while track <= right and track < width:
                 margin = round(min(track - left, right - track))
                 if best is None or margin > best[0]:
@@ -277,14 +282,14 @@ def measure(reader, template):
     pin_layer = layers[template["pins"]["layer"] + ".pin"]
     labels = reader.texts(layers[template["pins"]["layer"] + ".text"]) + reader.texts(pin_layer)
     supplies = {template["rail"]["vss_label"], template["rail"]["vdd_label"]}
+    grid, offset = template["pins"]["x_grid"], template["pins"]["x_offset"]
     pins = []
     for shape in reader.clip(pin_layer, everywhere):
         names = sorted({text for text, point in labels if contains(shape, point)})
         if supplies & set(names):
             continue
-        pins.append((summary(shape)[0], names,
-                     pin_margin(shape, width, template["pins"]["x_grid"],
-                                template["pins"]["x_offset"])))
+        pins.append((summary(shape)[0], names, pin_margin(shape, width, grid, offset),
+                     pin_landing(shape, width, grid, offset, template["pins"]["landing"])))
     result["pins"] = sorted(pins)
     result["labelled"] = bool(labels)
     return result
@@ -379,12 +384,17 @@ def rules(measured, template):
     # pins
     if not measured["labelled"]:
         problems.append("no pin labels on the text or pin layer")
-    for box, names, margin in measured["pins"]:
+    grid, landings = template["pins"]["x_grid"], template["pins"]["landing"]
+    for box, names, margin, landing in measured["pins"]:
         if not names:
             problems.append(f"pin shape {box} has no label")
         if margin is None:
             problems.append(f"pin {'/'.join(names) or box} {box} covers no "
-                            f"x = k*{template['pins']['x_grid']} track")
+                            f"x = k*{grid} track")
+        elif not landing_fits(landing, landings):
+            problems.append(f"pin {'/'.join(names) or box} {box} holds no Via1 landing "
+                            f"centred on an x = k*{grid} track "
+                            f"({landing_rooms(landing, landings)})")
     return problems
 
 
