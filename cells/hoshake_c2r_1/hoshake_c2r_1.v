@@ -106,9 +106,9 @@ module hoshake_c2r_1 (A, B, RESET_B, Q);
   buf (Q, IQ);
 
   specify
-    (A => Q) = (0.1766, 0.2133);
-    (B => Q) = (0.1710, 0.2278);
-    (RESET_B => Q) = (0.1787, 0.2305);
+    (A => Q) = (0.1773, 0.2143);
+    (B => Q) = (0.1721, 0.2289);
+    (RESET_B => Q) = (0.1801, 0.2322);
   endspecify
 endmodule
 `endcelldefine

@@ -108,15 +108,15 @@ module hoshake_hbctl_1 (RIN, AOUT, RESET_B, ROUT, AIN, EN);
   assign EN = ~IQ;
 
   specify
-    (RIN => ROUT) = (0.2021, 0.2620);
-    (AOUT => ROUT) = (0.2465, 0.2955);
-    (RESET_B => ROUT) = (0.2090, 0.2340);
-    (RIN => AIN) = (0.2009, 0.2609);
-    (AOUT => AIN) = (0.2453, 0.2944);
-    (RESET_B => AIN) = (0.2078, 0.2329);
-    (RIN => EN) = (0.2748, 0.2127);
-    (AOUT => EN) = (0.3082, 0.2573);
-    (RESET_B => EN) = (0.2484, 0.2198);
+    (RIN => ROUT) = (0.2031, 0.2634);
+    (AOUT => ROUT) = (0.2481, 0.2974);
+    (RESET_B => ROUT) = (0.2106, 0.2357);
+    (RIN => AIN) = (0.2018, 0.2621);
+    (AOUT => AIN) = (0.2468, 0.2960);
+    (RESET_B => AIN) = (0.2092, 0.2343);
+    (RIN => EN) = (0.2768, 0.2145);
+    (AOUT => EN) = (0.3109, 0.2597);
+    (RESET_B => EN) = (0.2509, 0.2221);
   endspecify
 endmodule
 `endcelldefine
