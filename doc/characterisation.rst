@@ -172,7 +172,9 @@ A fault's build remakes only GDS and LEF and keeps the committed Liberty and Ver
 
 signoff's arcs check simulates each table again at one grid point and at any sharp bend.
 The largest departures that it reported in `signoff run signoff/central.toml` on commit
-210bcc1 (8 cores) are listed below. Its limit is 5 % or 2 ps.
+210bcc1 (8 cores) are listed below. Its limit is 5 % or 2 ps. The c2r and hbctl Liberty
+files were characterised again on commit 096eb8d, after their pins were redrawn with Via1
+landings, and the arcs check of that run passed all 216 items.
 
 +------------------+-----------------+----------------------------------------+----------+----------+-----------+
 | cell             | corner          | arc and point                          | table    | ngspice  | departure |

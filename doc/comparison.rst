@@ -147,28 +147,29 @@ AN poly contact above the RIN track.
 4  Results
 ==========
 
-The figures below come from `signoff run signoff/central.toml` in CI on a clean clone of
-commit c0354b6, on the extracted cells. Each entry gives the cell's delay, the
-composite's delay (both in ps) and their ratio.
+The figures below come from `signoff run signoff/central.toml` on the extracted cells. The
+ac2p figures are from a CI run on a clean clone of commit c0354b6, and the c2r figures
+from a run on commit 096eb8d, after its pins were redrawn with Via1 landings. Each entry
+gives the cell's delay, the composite's delay (both in ps) and their ratio.
 
 +------------+-----------------------+-----------------------+-----------------------+-----------------------+
 | c2r arc    | tt 1.2 V 25 C         | ss 1.08 V 125 C       | tt 0.5 V -40 C        | ss 0.5 V -40 C        |
 +============+=======================+=======================+=======================+=======================+
-| a_rise     | 175.4 / 200.4 (0.88)  | 283.4 / 323.1 (0.88)  | 17330 / 20659 (0.84)  | 109998 / 135650 (0.81)|
+| a_rise     | 176.1 / 200.4 (0.88)  | 284.5 / 323.1 (0.88)  | 17406 / 20659 (0.84)  | 110438 / 135650 (0.81)|
 +------------+-----------------------+-----------------------+-----------------------+-----------------------+
-| a_fall     | 213.3 / 284.1 (0.75)  | 343.2 / 467.8 (0.73)  | 17981 / 35849 (0.50)  | 118341 / 226528 (0.52)|
+| a_fall     | 214.3 / 284.1 (0.75)  | 344.7 / 467.8 (0.74)  | 18055 / 35849 (0.50)  | 118884 / 226529 (0.52)|
 +------------+-----------------------+-----------------------+-----------------------+-----------------------+
-| b_rise     | 171.0 / 205.4 (0.83)  | 274.5 / 333.5 (0.82)  | 16458 / 21641 (0.76)  | 105133 / 141131 (0.74)|
+| b_rise     | 172.1 / 205.4 (0.84)  | 276.4 / 333.5 (0.83)  | 16601 / 21641 (0.77)  | 105987 / 141131 (0.75)|
 +------------+-----------------------+-----------------------+-----------------------+-----------------------+
-| b_fall     | 226.5 / 285.3 (0.79)  | 365.7 / 470.3 (0.78)  | 19210 / 35818 (0.54)  | 126776 / 226134 (0.56)|
+| b_fall     | 227.6 / 285.3 (0.80)  | 367.5 / 470.3 (0.78)  | 19297 / 35818 (0.54)  | 127407 / 226136 (0.56)|
 +------------+-----------------------+-----------------------+-----------------------+-----------------------+
-| reset      | 230.5 / 313.8 (0.73)  | 368.7 / 514.0 (0.72)  | 17694 / 38806 (0.46)  | 117418 / 244702 (0.48)|
+| reset      | 232.2 / 313.8 (0.74)  | 371.5 / 514.0 (0.72)  | 17809 / 38806 (0.46)  | 118286 / 244703 (0.48)|
 +------------+-----------------------+-----------------------+-----------------------+-----------------------+
-| release    | 173.7 / 205.5 (0.85)  | 281.9 / 334.7 (0.84)  | 17497 / 21789 (0.80)  | 110847 / 141823 (0.78)|
+| release    | 175.0 / 205.5 (0.85)  | 284.2 / 334.7 (0.85)  | 17678 / 21789 (0.81)  | 111930 / 141823 (0.79)|
 +------------+-----------------------+-----------------------+-----------------------+-----------------------+
-| worst      | 0.875                 | 0.877                 | 0.839                 | 0.811                 |
+| worst      | 0.879                 | 0.880                 | 0.843                 | 0.814                 |
 +------------+-----------------------+-----------------------+-----------------------+-----------------------+
-| energy, fJ | 56.6 / 78.8 (0.72)    | 45.8 / 63.8 (0.72)    | 9.6 / 13.4 (0.72)     | 9.6 / 13.4 (0.72)     |
+| energy, fJ | 56.8 / 78.8 (0.72)    | 45.9 / 63.8 (0.72)    | 9.7 / 13.4 (0.72)     | 9.6 / 13.4 (0.72)     |
 +------------+-----------------------+-----------------------+-----------------------+-----------------------+
 
 +------------+-----------------------+-----------------------+-----------------------+-----------------------+
@@ -187,52 +188,54 @@ composite's delay (both in ps) and their ratio.
 | energy, fJ | 58.3 / 53.4 (1.09)    | 47.0 / 43.1 (1.09)    | 10.0 / 9.0 (1.11)     | 10.0 / 9.0 (1.12)     |
 +------------+-----------------------+-----------------------+-----------------------+-----------------------+
 
-The hbctl figures below come from `signoff run signoff/central.toml` on commit 210bcc1, on
-the extracted cells. The worst arc at every point is an EN arc, at 0.90 to 0.93 of the
-composite, while ROUT and AIN, one stage from the core, stay at 0.39 to 0.77.
+The hbctl figures below come from `signoff run signoff/central.toml` on commit 096eb8d, on
+the extracted cells with the redrawn pins. The worst arc at every point is an EN arc, at
+0.90 to 0.94 of the composite, while ROUT and AIN, one stage from the core, stay at 0.39
+to 0.77. The landings cost 0.003 to 0.004 of the worst c2r ratio and 0.007 to 0.008 of the
+worst hbctl ratio, mostly through coupling of the larger pins to the internal nodes.
 
 +------------------+-------------------------+-------------------------+-------------------------+-------------------------+
 | hbctl arc        | tt 1.2 V 25 C           | ss 1.08 V 125 C         | tt 0.5 V -40 C          | ss 0.5 V -40 C          |
 +==================+=========================+=========================+=========================+=========================+
-| rin_rise_rout    | 201.9 / 302.6 (0.67)    | 324.6 / 487.1 (0.67)    | 21624 / 29651 (0.73)    | 136111 / 197114 (0.69)  |
+| rin_rise_rout    | 203.0 / 302.6 (0.67)    | 326.4 / 487.1 (0.67)    | 21759 / 29651 (0.73)    | 136936 / 197114 (0.69)  |
 +------------------+-------------------------+-------------------------+-------------------------+-------------------------+
-| rin_rise_ain     | 200.8 / 302.6 (0.66)    | 322.8 / 487.1 (0.66)    | 21556 / 29651 (0.73)    | 135671 / 197114 (0.69)  |
+| rin_rise_ain     | 201.6 / 302.6 (0.67)    | 324.2 / 487.1 (0.67)    | 21679 / 29651 (0.73)    | 136410 / 197114 (0.69)  |
 +------------------+-------------------------+-------------------------+-------------------------+-------------------------+
-| rin_rise_en      | 212.3 / 240.8 (0.88)    | 343.0 / 388.7 (0.88)    | 23777 / 25629 (0.93)    | 147378 / 166047 (0.89)  |
+| rin_rise_en      | 214.1 / 240.8 (0.89)    | 345.9 / 388.7 (0.89)    | 23965 / 25629 (0.94)    | 148542 / 166047 (0.89)  |
 +------------------+-------------------------+-------------------------+-------------------------+-------------------------+
-| rin_fall_rout    | 262.1 / 349.5 (0.75)    | 418.5 / 573.1 (0.73)    | 21488 / 44476 (0.48)    | 142264 / 283437 (0.50)  |
+| rin_fall_rout    | 263.5 / 349.5 (0.75)    | 420.7 / 573.1 (0.73)    | 21593 / 44476 (0.49)    | 142989 / 283437 (0.50)  |
 +------------------+-------------------------+-------------------------+-------------------------+-------------------------+
-| rin_fall_ain     | 261.0 / 349.5 (0.75)    | 416.7 / 573.1 (0.73)    | 21402 / 44476 (0.48)    | 141786 / 283437 (0.50)  |
+| rin_fall_ain     | 262.2 / 349.5 (0.75)    | 418.6 / 573.1 (0.73)    | 21492 / 44476 (0.48)    | 142425 / 283437 (0.50)  |
 +------------------+-------------------------+-------------------------+-------------------------+-------------------------+
-| rin_fall_en      | 274.4 / 304.9 (0.90)    | 436.7 / 497.8 (0.88)    | 22879 / 39352 (0.58)    | 154817 / 254447 (0.61)  |
+| rin_fall_en      | 276.4 / 304.9 (0.91)    | 440.1 / 497.8 (0.88)    | 23053 / 39352 (0.59)    | 155968 / 254447 (0.61)  |
 +------------------+-------------------------+-------------------------+-------------------------+-------------------------+
-| aout_fall_rout   | 245.0 / 347.4 (0.71)    | 395.5 / 560.5 (0.71)    | 24775 / 32898 (0.75)    | 156772 / 217748 (0.72)  |
+| aout_fall_rout   | 246.7 / 347.4 (0.71)    | 398.2 / 560.5 (0.71)    | 24942 / 32898 (0.76)    | 157836 / 217748 (0.72)  |
 +------------------+-------------------------+-------------------------+-------------------------+-------------------------+
-| aout_fall_ain    | 243.8 / 347.4 (0.70)    | 393.6 / 560.5 (0.70)    | 24707 / 32898 (0.75)    | 156332 / 217748 (0.72)  |
+| aout_fall_ain    | 245.4 / 347.4 (0.71)    | 396.1 / 560.5 (0.71)    | 24861 / 32898 (0.76)    | 157310 / 217748 (0.72)  |
 +------------------+-------------------------+-------------------------+-------------------------+-------------------------+
-| aout_fall_en     | 255.6 / 285.6 (0.89)    | 414.1 / 462.1 (0.90)    | 26930 / 28877 (0.93)    | 168046 / 186686 (0.90)  |
+| aout_fall_en     | 258.0 / 285.6 (0.90)    | 418.0 / 462.1 (0.90)    | 27149 / 28877 (0.94)    | 169451 / 186686 (0.91)  |
 +------------------+-------------------------+-------------------------+-------------------------+-------------------------+
-| aout_rise_rout   | 294.6 / 384.0 (0.77)    | 473.5 / 629.1 (0.75)    | 25034 / 47968 (0.52)    | 162701 / 303660 (0.54)  |
+| aout_rise_rout   | 296.5 / 384.0 (0.77)    | 476.6 / 629.1 (0.76)    | 25197 / 47968 (0.53)    | 163754 / 303660 (0.54)  |
 +------------------+-------------------------+-------------------------+-------------------------+-------------------------+
-| aout_rise_ain    | 293.5 / 384.0 (0.76)    | 471.6 / 629.1 (0.75)    | 24949 / 47968 (0.52)    | 162223 / 303660 (0.53)  |
+| aout_rise_ain    | 295.2 / 384.0 (0.77)    | 474.4 / 629.1 (0.75)    | 25096 / 47968 (0.52)    | 163190 / 303660 (0.54)  |
 +------------------+-------------------------+-------------------------+-------------------------+-------------------------+
-| aout_rise_en     | 306.9 / 339.4 (0.90)    | 491.7 / 553.8 (0.89)    | 26426 / 42844 (0.62)    | 175256 / 274667 (0.64)  |
+| aout_rise_en     | 309.5 / 339.4 (0.91)    | 495.9 / 553.8 (0.90)    | 26658 / 42844 (0.62)    | 176732 / 274667 (0.64)  |
 +------------------+-------------------------+-------------------------+-------------------------+-------------------------+
-| reset_rout       | 236.2 / 373.5 (0.63)    | 377.0 / 610.9 (0.62)    | 18326 / 47247 (0.39)    | 118462 / 300974 (0.39)  |
+| reset_rout       | 237.8 / 373.5 (0.64)    | 379.6 / 610.9 (0.62)    | 18418 / 47247 (0.39)    | 119073 / 300975 (0.40)  |
 +------------------+-------------------------+-------------------------+-------------------------+-------------------------+
-| reset_ain        | 235.0 / 373.5 (0.63)    | 375.0 / 610.9 (0.61)    | 18228 / 47247 (0.39)    | 117898 / 300974 (0.39)  |
+| reset_ain        | 236.4 / 373.5 (0.63)    | 377.2 / 610.9 (0.62)    | 18302 / 47247 (0.39)    | 118414 / 300975 (0.39)  |
 +------------------+-------------------------+-------------------------+-------------------------+-------------------------+
-| reset_en         | 248.7 / 328.9 (0.76)    | 395.2 / 535.7 (0.74)    | 19705 / 42126 (0.47)    | 131371 / 271988 (0.48)  |
+| reset_en         | 251.1 / 328.9 (0.76)    | 399.1 / 535.7 (0.74)    | 19876 / 42126 (0.47)    | 132476 / 271989 (0.49)  |
 +------------------+-------------------------+-------------------------+-------------------------+-------------------------+
-| release_rout     | 203.5 / 308.0 (0.66)    | 330.8 / 499.2 (0.66)    | 22689 / 30779 (0.74)    | 142188 / 203165 (0.70)  |
+| release_rout     | 205.1 / 308.0 (0.67)    | 333.4 / 499.2 (0.67)    | 22891 / 30779 (0.74)    | 143427 / 203165 (0.71)  |
 +------------------+-------------------------+-------------------------+-------------------------+-------------------------+
-| release_ain      | 202.4 / 308.0 (0.66)    | 329.0 / 499.2 (0.66)    | 22621 / 30779 (0.73)    | 141743 / 203165 (0.70)  |
+| release_ain      | 203.7 / 308.0 (0.66)    | 331.3 / 499.2 (0.66)    | 22811 / 30779 (0.74)    | 142902 / 203165 (0.70)  |
 +------------------+-------------------------+-------------------------+-------------------------+-------------------------+
-| release_en       | 214.1 / 246.2 (0.87)    | 349.6 / 400.8 (0.87)    | 24847 / 26758 (0.93)    | 153473 / 172106 (0.89)  |
+| release_en       | 216.4 / 246.2 (0.88)    | 353.3 / 400.8 (0.88)    | 25101 / 26758 (0.94)    | 155054 / 172106 (0.90)  |
 +------------------+-------------------------+-------------------------+-------------------------+-------------------------+
-| worst            | 0.904                   | 0.896                   | 0.933                   | 0.900                   |
+| worst            | 0.912                   | 0.905                   | 0.940                   | 0.908                   |
 +------------------+-------------------------+-------------------------+-------------------------+-------------------------+
-| energy, fJ       | 164.4 / 203.7 (0.81)    | 132.6 / 164.2 (0.81)    | 28.2 / 34.9 (0.81)      | 28.1 / 34.8 (0.81)      |
+| energy, fJ       | 165.2 / 203.7 (0.81)    | 133.3 / 164.2 (0.81)    | 28.4 / 34.9 (0.81)      | 28.3 / 34.8 (0.81)      |
 +------------------+-------------------------+-------------------------+-------------------------+-------------------------+
 
 The areas are 19.96 um2 for hoshake_c2r_1 against 36.3 um2 for its composite,

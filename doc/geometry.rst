@@ -83,10 +83,77 @@ is an x in nm.
 +------------------------------------------+---------------------------------------------------+
 
 The LEF lists the pins in the recipe's order, which is also the port order that LVS
-expects of the schematic. Metal of a pin's net is written as the pin's ports, and every
-other Metal1 and Metal2 shape as an obstruction.
+expects of the schematic.
 
-4  Cells
+4  Pins and abstracts
+=====================
+
+A signal pin is a Metal1 rectangle of the recipe, drawn on the Metal1 drawing and pin
+layers with its label at the centre. Every signal pin must hold a whole Via1 landing,
+which is the Metal1 of the kit's Via1_YX (0.21 x 0.29 um) or Via1_XX (0.29 x 0.21 um),
+centred on a track x = k x 0.48 um of the Metal2 pitch in the kit's technology LEF and
+not on a cell side. The template test checks this on every built cell. A bare 0.16 um
+Metal1 bar at the minimum space from its neighbours fails the rule, and OpenROAD's
+detailed router found no access point on such pins.
+
+The landings are placed with these rules:
+
+- Two tracks hold a landing wherever the neighbours leave room, because the Metal2
+  tracks of OpenROAD-flow-scripts on ihp-sg13g2 lie at x = k x 0.42 um, so the phase of
+  the cell against them changes with its placement.
+- The cell's own Metal2 stays 0.21 um clear of the router's Via1 Metal2 pad on each
+  landing. Metal2 bridges inside c2r and hbctl were lowered for this.
+- A pin wider than 0.30 um falls under M1.e and keeps 0.22 um from any Metal1 that runs
+  beside it for more than 1 um.
+- Pins are kept near 0.4 um tall. The first taller drawings of the hbctl pins raised its
+  worst comparison ratio by 0.017, through coupling to the internal nodes.
+
+The pins of the four central cells and the tracks that hold a landing are listed below
+(cell coordinates, um).
+
++------------------+---------+--------------------------+-------------+
+| cell             | pin     | pin shape                | tracks      |
++==================+=========+==========================+=============+
+| hoshake_ac2p_1   | A       | 0.28 1.40 0.66 2.30      | 0.48        |
+|                  | P       | 1.69 1.28 2.19 1.74      | 1.92        |
+|                  | Q       | 3.90 1.28 4.44 2.16      | 4.32        |
++------------------+---------+--------------------------+-------------+
+| hoshake_c2r_1    | A       | 3.96 1.45 5.015 1.81     | 4.32, 4.80  |
+|                  | B       | 3.69 2.07 5.015 2.40     | 3.84, 4.32, |
+|                  |         |                          | 4.80        |
+|                  | RESET_B | 1.20 1.73 2.33 2.06      | 1.44, 1.92  |
+|                  | Q       | 0.265 1.28 1.14 1.51     | 0.48, 0.96  |
++------------------+---------+--------------------------+-------------+
+| hoshake_mutex2_1 | R1      | 2.675 1.75 3.175 2.16    | 2.88        |
+|                  | R2      | 1.145 1.28 1.645 1.65    | 1.44        |
+|                  | G1      | 0.295 1.28 0.625 2.16    | 0.48        |
+|                  | G2      | 3.695 1.28 4.025 2.16    | 3.84        |
++------------------+---------+--------------------------+-------------+
+| hoshake_hbctl_1  | RIN     | 7.02 1.37 7.83 1.79      | 7.20, 7.68  |
+|                  | AOUT    | 8.01 1.37 8.755 1.79     | 8.16, 8.64  |
+|                  | RESET_B | 4.10 1.69 5.02 2.08      | 4.32, 4.80  |
+|                  | ROUT    | 1.77 1.49 2.535 1.91     | 1.92, 2.40  |
+|                  | AIN     | 2.715 1.49 3.065 1.91    | 2.88        |
+|                  | EN      | 0.285 1.49 1.17 1.91     | 0.48, 0.96  |
++------------------+---------+--------------------------+-------------+
+
+The LEF port of a pin holds all Metal1 and Metal2 of its net, and every other Metal1 and
+Metal2 shape is an obstruction. The core writes each of them as the union of its shapes,
+cut into rectangles that do not overlap: the union is taken slab by slab in y, and a span
+that continues into the next slab grows upwards.
+
+Each input pin carries ANTENNAMODEL OXIDE1 and ANTENNAGATEAREA, the sum of W x L of the
+gates on its net, and each output pin carries ANTENNADIFFAREA, the Activ contacted to its
+net. A diffusion column owns the Activ between the gate edges on either side of it, and a
+split column divides at its middle. Both figures are in um2 on Metal1, as in the kit's
+LEF. For hoshake_ac2p_1 a test holds them to a hand count: A 0.4836, P 0.3016 and Q
+0.665 um2 (0.38 um of drain between the gate edges, times 0.75 plus 1.00 um).
+
+The pin-access check (scripts/pin_access.py, `make pin-access`) places every cell alone in
+OpenROAD, runs the detailed router's pin access and fails when a signal pin has no access
+point in any placement. PLACEHOLDER_PIN_ACCESS
+
+5  Cells
 ========
 
 The four central cells are listed below with the channel plan of each.
@@ -121,8 +188,8 @@ The four central cells are listed below with the channel plan of each.
 |                  |       | hoshake_c2r_1 on RIN and AN, with RIN next to X in the stack, and |
 |                  |       | the AOUT inverter. The three X gates are one poly bridge          |
 |                  |       | and the two EN gates another. Q crosses the ROUT and AIN outputs  |
-|                  |       | to the EN gates on one Metal2 bar, and n2 and the X drain cross   |
-|                  |       | the core's tracks on Metal2 as in hoshake_c2r_1.                  |
+|                  |       | to the EN gates on one Metal2 bar below the pins, and n2 and the  |
+|                  |       | X drain cross the core's tracks on Metal2 as in hoshake_c2r_1.    |
 +------------------+-------+-------------------------------------------------------------------+
 
 c2r, ac2p and hbctl use Metal2 inside the cell only where no Metal1 route was found, and

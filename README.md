@@ -70,7 +70,35 @@ tests/test_geometry.py compares with the hand-written schematic (cells/CELL/CELL
 | benches/ | comparison benches against the kit composites, the mutex contention bench, and their post-processing | yes |
 | tests/cases, tests/faults | test inputs and deliberate faults | yes |
 
-## 5 Requirements
+## 5 Use in OpenROAD-flow-scripts
+
+A design on the ihp-sg13g2 platform takes the cells through its config.mk. The platform
+builds its Liberty lists from the ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS of the
+design, so the hoshake files go there and not in ADDITIONAL_LIBS. The library has no fast
+corner yet, so a flow that times the fast corner sees no hoshake cell there.
+
+```make
+HOSHAKE := /path/to/hoshake
+CELLS   := hoshake_c2r_1 hoshake_ac2p_1 hoshake_mutex2_1 hoshake_hbctl_1
+
+export ADDITIONAL_LEFS      = $(CELLS:%=$(HOSHAKE)/lef/%.lef)
+export ADDITIONAL_GDS       = $(CELLS:%=$(HOSHAKE)/build/gds/%.gds)
+export ADDITIONAL_TYP_LIBS  = $(CELLS:%=$(HOSHAKE)/lib/typ_1p20V_25C/%.lib)
+export ADDITIONAL_SLOW_LIBS = $(CELLS:%=$(HOSHAKE)/lib/slow_1p08V_125C/%.lib)
+```
+
+The GDS is not committed, so `make` must have run in the hoshake folder first. Every
+signal pin holds a Via1 landing on a Metal2 track and carries the antenna figures of its
+gates or diffusion (doc/geometry.rst), and `make pin-access` runs the detailed router's pin
+access on every cell in each flip and track phase of the platform.
+
+Handshake loops are broken in the SDC with set_disable_timing on named arcs. OpenSTA finds
+the loops before it applies those arcs, so report_disabled_edges still marks the disabled
+arcs as `constraint, loop` and may break a loop at an arc of its own choosing, which it
+marks `loop` alone. In a ring of two hoshake_hbctl_1 with every RIN and AOUT arc of one
+controller disabled, OpenSTA 3.1.0 also broke the RIN to AIN arc of the other.
+
+## 6 Requirements
 
 The build expects the IHP SG13G2 kit in $PDK_ROOT (default /opt/pdk) and sets
 PDK=ihp-sg13g2 itself. It uses gcc 12, CMake, nlohmann-json from Debian, and Python 3.11
