@@ -105,5 +105,10 @@ test: setup layout
 signoff: layout
 	signoff run signoff/central.toml
 
+# Detailed-router pin access of every cell in every flip and track phase
+.PHONY: pin-access
+pin-access: layout
+	$(PYTHON) scripts/pin_access.py $(LEF)
+
 clean:
 	rm -rf $(BUILD)
