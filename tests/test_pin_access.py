@@ -2,6 +2,7 @@
 # test_pin_access.py    Detailed-router pin access of the cells
 # ---------------------------------------------------------------------------
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -17,8 +18,6 @@ TEMPLATE = ROOT / "cells" / "template.json"
 KIT = "ihp-sg13g2"
 
 FAULT = ROOT / "tests" / "faults" / "ac2p_narrow_p.patch"
-FAULT_CELL = "hoshake_ac2p_1"
-FAULT_PIN = "P"
 
 sys.path.insert(0, str(ROOT / "scripts"))
 import pin_access  # noqa: E402
@@ -83,14 +82,21 @@ def test_wide_pad_passes_everywhere(tmp_path):
     assert "pin access: PASS" in result.stdout
 
 
-@pytest.mark.xfail(strict=True, reason="at this branch's start hbctl RIN, AOUT and RESET_B and c2r B "
-                   "and RESET_B have placements without an access point (DRT-0073); the pins are "
-                   "being redrawn")
+class PinWithoutAccess(Exception):
+    pass
+
+
+@pytest.mark.xfail(strict=True, raises=PinWithoutAccess,
+                   reason="at this branch's start hbctl RIN, AOUT and RESET_B and c2r B and RESET_B "
+                   "have placements without an access point (DRT-0073); the pins are being redrawn")
 def test_built_cells_pass(tmp_path):
     lefs = sorted((ROOT / "build" / "lef").glob("hoshake_*.lef"))
     assert lefs, "build/lef is empty; run make layout"
     result = run_check(tmp_path, *lefs)
-    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.returncode in (0, 1), result.stdout + result.stderr
+    if result.returncode == 1:
+        bad = [" ".join(key) for key, row in table_rows(result.stdout).items() if row[0] < 1]
+        raise PinWithoutAccess(", ".join(bad))
 
 
 # ===========================================================================
@@ -215,16 +221,27 @@ def test_hanging_openroad_times_out(tmp_path, monkeypatch, capsys):
 # Planted fault
 # ===========================================================================
 
+def fault_target():
+    """The cell and the one pin that the fault patch changes."""
+    text = FAULT.read_text()
+    cells = set(re.findall(r"^\+\+\+ b/cells/([^/]+)/\1\.recipe", text, re.MULTILINE))
+    pins = re.findall(r"^\+pin\s+(\S+)", text, re.MULTILINE)
+    assert text.startswith("Deliberate test bug"), f"{FAULT} does not say that it is a test bug"
+    assert len(cells) == 1 and len(pins) == 1, f"{FAULT} must change one pin of one recipe"
+    return cells.pop(), pins[0]
+
+
 def test_narrowed_pin_fails(tmp_path):
+    cell, pin = fault_target()
     assert GENERATOR.exists(), "the geometry core is not built; run make"
-    recipe = Path("cells") / FAULT_CELL / f"{FAULT_CELL}.recipe"
+    recipe = Path("cells") / cell / f"{cell}.recipe"
     (tmp_path / recipe).parent.mkdir(parents=True)
     shutil.copy(ROOT / recipe, tmp_path / recipe)
     patched = subprocess.run(["patch", "-p1", "--batch", "-i", str(FAULT)], cwd=tmp_path,
                              capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
 
-    views = {kind: tmp_path / f"{FAULT_CELL}.{kind}" for kind in ("gds", "lef", "txt")}
+    views = {kind: tmp_path / f"{cell}.{kind}" for kind in ("gds", "lef", "txt")}
     built = subprocess.run(
         [str(GENERATOR), "--recipe", str(tmp_path / recipe), "--template", str(TEMPLATE),
          "--gds", str(views["gds"]), "--lef", str(views["lef"]), "--devices", str(views["txt"])],
@@ -234,4 +251,4 @@ def test_narrowed_pin_fails(tmp_path):
     result = run_check(tmp_path, views["lef"])
     assert result.returncode == 1, result.stdout + result.stderr
     rows = table_rows(result.stdout)
-    assert any(rows[(FAULT_CELL, FAULT_PIN, flip)][1] > 0 for flip in pin_access.FLIPS), result.stdout
+    assert any(rows[(cell, pin, flip)][1] > 0 for flip in pin_access.FLIPS), result.stdout
