@@ -27,7 +27,7 @@ DBU = 1000
 # Instances sit at least this far apart, well past any Metal1 to Metal5 rule
 CLEARANCE = 10000
 
-THREADS = 2
+THREADS = len(os.sched_getaffinity(0))
 TIME_OUT = 1800
 
 
@@ -499,13 +499,13 @@ def main(argv=None):
     parser.add_argument("lefs", nargs="*", help=f"cell LEF files or folders (default {DEFAULT_LEFS})")
     parser.add_argument("--run", type=Path, default=DEFAULT_RUN, help="run folder")
     parser.add_argument("--threads", type=int, default=THREADS,
-                        help=f"OpenROAD threads (default {THREADS})")
+                        help=f"OpenROAD threads (default: the usable cores, {THREADS} here)")
     arguments = parser.parse_args(argv)
 
     started = time.monotonic()
     try:
         lefs = lef_files(arguments.lefs)
-        records, macros = check(lefs, arguments.run, arguments.threads)
+        records, macros = check(lefs, arguments.run.resolve(), arguments.threads)
     except CheckError as error:
         print(f"pin access: ERROR: {error}", file=sys.stderr)
         return 2

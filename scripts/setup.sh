@@ -22,6 +22,6 @@ for module in gdstk pytest numpy klayout; do
 done
 
 # Machine tools, which no package here provides in the version the kit needs
-for tool in ngspice iverilog signoff; do
+for tool in ngspice iverilog openroad signoff; do
   command -v "$tool" > /dev/null || { echo "setup: $tool is not installed" >&2; exit 1; }
 done

@@ -82,21 +82,14 @@ def test_wide_pad_passes_everywhere(tmp_path):
     assert "pin access: PASS" in result.stdout
 
 
-class PinWithoutAccess(Exception):
-    pass
-
-
-@pytest.mark.xfail(strict=True, raises=PinWithoutAccess,
-                   reason="at this branch's start hbctl RIN, AOUT and RESET_B and c2r B and RESET_B "
-                   "have placements without an access point (DRT-0073); the pins are being redrawn")
 def test_built_cells_pass(tmp_path):
     lefs = sorted((ROOT / "build" / "lef").glob("hoshake_*.lef"))
     assert lefs, "build/lef is empty; run make layout"
     result = run_check(tmp_path, *lefs)
-    assert result.returncode in (0, 1), result.stdout + result.stderr
-    if result.returncode == 1:
-        bad = [" ".join(key) for key, row in table_rows(result.stdout).items() if row[0] < 1]
-        raise PinWithoutAccess(", ".join(bad))
+    print(result.stdout)
+    assert result.returncode == 0, result.stdout + result.stderr
+    bad = [" ".join(key) for key, row in table_rows(result.stdout).items() if row[0] < 1]
+    assert bad == [], bad
 
 
 # ===========================================================================

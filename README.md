@@ -15,6 +15,7 @@ Two commands build and test the library on a fresh machine. Both install what is
 | `make` | builds the geometry core, every cell's GDS, LEF and device list, and the cells' Liberty and Verilog models in build/ |
 | `make test` | runs the project's tests (pytest) |
 
+`make pin-access` runs the pin-access check of section 5 alone, which `make test` also runs.
 `make template` measures the kit cells again and rewrites cells/template.json and
 doc/template.rst. `make lef-update` copies the rebuilt abstracts into lef/, and
 `make liberty-update` copies the rebuilt Liberty files into lib/ and writes the Verilog
@@ -90,18 +91,20 @@ export ADDITIONAL_SLOW_LIBS = $(CELLS:%=$(HOSHAKE)/lib/slow_1p08V_125C/%.lib)
 The GDS is not committed, so `make` must have run in the hoshake folder first. Every
 signal pin holds a Via1 landing on a Metal2 track and carries the antenna figures of its
 gates or diffusion (doc/geometry.rst), and `make pin-access` runs the detailed router's pin
-access on every cell in each flip and track phase of the platform.
+access on every cell in each flip (N, FN, S, FS), at the 7 x phases of the 0.48 um site
+against the 0.42 um Metal2 tracks and the 8 row phases of the 3.78 um row against the
+0.48 um Metal1 tracks, and fails when a signal pin has no access point in any placement.
 
-Handshake loops are broken in the SDC with set_disable_timing on named arcs. OpenSTA finds
-the loops before it applies those arcs, so report_disabled_edges still marks the disabled
-arcs as `constraint, loop` and may break a loop at an arc of its own choosing, which it
-marks `loop` alone. In a ring of two hoshake_hbctl_1 with every RIN and AOUT arc of one
-controller disabled, OpenSTA 3.1.0 also broke the RIN to AIN arc of the other.
+Handshake loops are broken in the SDC with set_disable_timing on named arcs. OpenSTA still
+reports them as loops: report_disabled_edges marks each disabled arc `constraint, loop`,
+and OpenSTA may break a loop at an arc of its own choosing, which it marks `loop` alone. In a ring of two hoshake_hbctl_1 with the RIN and AOUT arcs to ROUT
+and AIN of one controller disabled, OpenSTA 3.1.0 also broke the RIN to AIN arc of the
+other.
 
 ## 6 Requirements
 
 The build expects the IHP SG13G2 kit in $PDK_ROOT (default /opt/pdk) and sets
 PDK=ihp-sg13g2 itself. It uses gcc 12, CMake, nlohmann-json from Debian, and Python 3.11
-with klayout, gdstk, numpy and pytest. ngspice with the kit's OSDI models, Icarus Verilog
-and `signoff` must be installed on the machine, and scripts/setup.sh stops when one of
-them is missing.
+with klayout, gdstk, numpy and pytest. ngspice with the kit's OSDI models, Icarus Verilog,
+OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME and `signoff` must be installed on the
+machine, and scripts/setup.sh stops when one of them is missing.
