@@ -225,15 +225,19 @@ void write_gds(const CellLayout &cell, const Kit &kit, const std::string &path) 
 
 namespace {
 
-std::string um(int nm) {
-  std::ostringstream text;
-  text << std::fixed << std::setprecision(3) << nm / 1000.0;
-  std::string value = text.str();
+// A decimal number without trailing zeros
+std::string trimmed(std::string value) {
   while (value.back() == '0')
     value.pop_back();
   if (value.back() == '.')
     value.pop_back();
   return value;
+}
+
+std::string um(int nm) {
+  std::ostringstream text;
+  text << std::fixed << std::setprecision(3) << nm / 1000.0;
+  return trimmed(text.str());
 }
 
 std::string rect_line(const Rect &b) {
@@ -244,12 +248,7 @@ std::string rect_line(const Rect &b) {
 std::string um2(long long nm2) {
   std::ostringstream text;
   text << nm2 / 1000000 << "." << std::setw(6) << std::setfill('0') << nm2 % 1000000;
-  std::string value = text.str();
-  while (value.back() == '0')
-    value.pop_back();
-  if (value.back() == '.')
-    value.pop_back();
-  return value;
+  return trimmed(text.str());
 }
 
 // Antenna figures of a signal pin in the form of the kit's LEF
