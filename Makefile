@@ -106,9 +106,11 @@ signoff: layout
 	signoff run signoff/central.toml
 
 # Detailed-router pin access of every cell in every flip and track phase
+PIN_LEFS ?= $(LEF)
+
 .PHONY: pin-access
 pin-access: layout
-	$(PYTHON) scripts/pin_access.py $(LEF)
+	$(PYTHON) scripts/pin_access.py $(PIN_LEFS)
 
 clean:
 	rm -rf $(BUILD)
