@@ -106,11 +106,13 @@ signoff: layout
 	signoff run signoff/central.toml
 
 # Detailed-router pin access of every cell in every flip and track phase
-PIN_LEFS ?= $(LEF)
-
-.PHONY: pin-access
+.PHONY: pin-access cell-pin-access
 pin-access: layout
-	$(PYTHON) scripts/pin_access.py $(PIN_LEFS)
+	$(PYTHON) scripts/pin_access.py $(LEF)
+
+# One cell's pin access on the views already built, as a fault's command runs it
+cell-pin-access:
+	$(PYTHON) scripts/pin_access.py $(BUILD)/lef/$(CELL).lef
 
 clean:
 	rm -rf $(BUILD)

@@ -151,7 +151,47 @@ LEF. For hoshake_ac2p_1 a test holds them to a hand count: A 0.4836, P 0.3016 an
 
 The pin-access check (scripts/pin_access.py, `make pin-access`) places every cell alone in
 OpenROAD, runs the detailed router's pin access and fails when a signal pin has no access
-point in any placement. PLACEHOLDER_PIN_ACCESS
+point in any placement. Each cell is placed in the four flips (N, FN, S, FS), at the 7 x
+phases of the 0.48 um site against the 0.42 um Metal2 tracks and the 8 row phases of the
+3.78 um row against the 0.48 um Metal1 tracks, which makes 224 placements a cell. Every
+placement is a renamed copy of the cell with a row of its own, 10 um from the next, so
+each access point in the database belongs to one placement. DRT-0073 stops pin access at
+the first pin without access in each placement, so the check leaves the named pins
+unconnected, counts them as zero and runs again. The router stops collecting at 3 access
+points on most pins, so 3 means enough and not a margin.
+
+The least access-point count of each pin over its 56 placements a flip is listed below,
+before and after the landings were drawn. Every flip gave the same figures. The earlier
+figures are from the check run on the abstracts of commit 4ec18f8, and the later ones
+from scripts/pin_access.py on the abstracts of commit 6bbee29 (8 threads, 136 s).
+
++------------------+---------+-----------------------+-----------------------+
+| cell             | pin     | before: least, none   | after: least, none    |
++==================+=========+=======================+=======================+
+| hoshake_ac2p_1   | A P Q   | 3, 0                  | 3, 0                  |
++------------------+---------+-----------------------+-----------------------+
+| hoshake_c2r_1    | A       | 1, 0                  | 3, 0                  |
+|                  | B       | 0, 42                 | 3, 0                  |
+|                  | RESET_B | 0, 42                 | 3, 0                  |
+|                  | Q       | 3, 0                  | 3, 0                  |
++------------------+---------+-----------------------+-----------------------+
+| hoshake_mutex2_1 | R1      | 4, 0                  | 4, 0                  |
+|                  | R2      | 11, 0                 | 11, 0                 |
+|                  | G1 G2   | 3, 0                  | 3, 0                  |
++------------------+---------+-----------------------+-----------------------+
+| hoshake_hbctl_1  | RIN     | 0, 52                 | 5, 0                  |
+|                  | AOUT    | 0, 42                 | 3, 0                  |
+|                  | RESET_B | 0, 42                 | 3, 0                  |
+|                  | ROUT    | 3, 0                  | 3, 0                  |
+|                  | AIN     | 3, 0                  | 3, 0                  |
+|                  | EN      | 3, 0                  | 3, 0                  |
++------------------+---------+-----------------------+-----------------------+
+
+The check's tests narrow the P pin of hoshake_ac2p_1 to a bare 0.16 um bar, which then has
+no access point in 42 of 56 placements a flip, and a fault of signoff/central.toml narrows
+the RIN pin of hoshake_hbctl_1 back to its old bar, which fails in 42 of 56. The router
+reads the platform's technology LEF with its LEF58 enclosure rules of the cuts skipped
+(DRT-0349), as it does in the flow.
 
 5  Cells
 ========
