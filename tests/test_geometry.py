@@ -359,3 +359,24 @@ def test_lef_of_overlapping_pin_shapes_is_clean(tmp_path):
                                               (430, 1925, 590, 2100)]
     assert antenna["A"]["ANTENNAGATEAREA"] == "0.1625"
     assert antenna["Y"]["ANTENNADIFFAREA"] == "0.425"
+
+
+def kit_antenna(cell, pin):
+    lef = (PDK_ROOT / KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef").read_text()
+    macro = re.search(rf"^MACRO {cell}\n(.*?)^END {cell}\n", lef, re.MULTILINE | re.DOTALL)
+    assert macro, f"{cell} is not in the kit's LEF"
+    block = re.search(rf"^  PIN {pin}\n(.*?)^  END {pin}\n", macro.group(1), re.MULTILINE | re.DOTALL)
+    return dict(re.findall(r"(ANTENNA(?:GATE|DIFF)AREA) (\S+)", block.group(1)))
+
+
+def test_lef_antenna_equals_kit_of_same_devices():
+    """hbctl draws its ROUT and AIN drivers and its AOUT inverter as
+    sg13g2_inv_1 does (0.74 and 1.12 um, one end contact) and its EN driver as
+    sg13g2_inv_2 (two fingers about a shared drain), so the kit's own LEF
+    figures must come out again."""
+    _, antenna = read_lef(ROOT / "build" / "lef" / "hoshake_hbctl_1.lef")
+    inv_1, inv_2 = kit_antenna("sg13g2_inv_1", "Y"), kit_antenna("sg13g2_inv_2", "Y")
+    assert antenna["ROUT"]["ANTENNADIFFAREA"] == inv_1["ANTENNADIFFAREA"] == "0.6324"
+    assert antenna["AIN"]["ANTENNADIFFAREA"] == inv_1["ANTENNADIFFAREA"]
+    assert antenna["EN"]["ANTENNADIFFAREA"] == inv_2["ANTENNADIFFAREA"] == "0.7068"
+    assert antenna["AOUT"]["ANTENNAGATEAREA"] == kit_antenna("sg13g2_inv_1", "A")["ANTENNAGATEAREA"]
