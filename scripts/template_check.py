@@ -12,7 +12,7 @@ from pathlib import Path
 import gdstk
 import klayout.db as db
 
-from measure_template import cell_texts, landing_fits, landing_rooms, pin_landing
+from measure_template import cell_texts, landing_fits, landing_rooms, pin_landing, shape_slabs
 
 ROOT = Path(__file__).resolve().parent.parent
 FAR = 1000000
@@ -187,23 +187,10 @@ def summaries(shapes):
 
 
 def slabs(shape):
-    """Horizontal slices of a polygon as (bottom, top, [(left, right), ...])."""
-    edges = [edge for ring in shape for edge in zip(ring, ring[1:] + ring[:1])]
-    levels = sorted({y for ring in shape for _, y in ring})
-    result = []
-    for bottom, top in zip(levels, levels[1:]):
-        middle = (bottom + top) / 2
-        crossings = sorted(x0 + (middle - y0) * (x1 - x0) / (y1 - y0)
-                           for (x0, y0), (x1, y1) in edges
-                           if min(y0, y1) < middle < max(y0, y1))
-        spans = []
-        for left, right in zip(crossings[::2], crossings[1::2]):
-            if spans and left <= spans[-1][1]:
-                spans[-1][1] = right
-            else:
-                spans.append([left, right])
-        result.append((bottom, top, spans))
-    return result
+    """Horizontal slices of a polygon as (bottom, top, [(left, right), ...]),
+    each edge taken at the middle of its slice."""
+    return [(bottom, top, [(sum(left) / 2, sum(right) / 2) for left, right in spans])
+            for bottom, top, spans in shape_slabs(shape)]
 
 
 def contains(shape, point):
