@@ -24,7 +24,7 @@ SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 .PHONY: all setup geometry layout cell-views lef-update liberty liberty-update verilog \
         template test signoff clean
 
-all: setup layout liberty
+all: setup layout liberty block
 
 # ===========================================================================
 # Set-up
@@ -113,6 +113,23 @@ pin-access: layout
 # One cell's pin access on the views already built, as a fault's command runs it
 cell-pin-access:
 	$(PYTHON) scripts/pin_access.py $(BUILD)/lef/$(CELL).lef
+
+# ===========================================================================
+# Release 1 test block
+# ===========================================================================
+BLOCK_DIR    := $(BUILD)/block
+BLOCK_RESULT := $(BLOCK_DIR)/results/ihp-sg13g2/test/base
+FLOW         := $(MAKE) -C $(BLOCK_DIR) -f $(FLOW_HOME)/Makefile \
+  DESIGN_CONFIG=$(CURDIR)/block/test/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_DIR) \
+  NUM_CORES=$(shell nproc) PLATFORM=ihp-sg13g2
+
+.PHONY: block
+block: $(BLOCK_RESULT)/6_final.odb
+
+# The flow starts afresh whenever a cell, view or block source changes
+$(BLOCK_RESULT)/6_final.odb: $(GDS) $(wildcard lef/*.lef lib/*/*.lib block/test/*)
+	rm -rf $(BLOCK_DIR) && mkdir -p $(BLOCK_DIR)
+	$(FLOW)
 
 clean:
 	rm -rf $(BUILD)
