@@ -99,7 +99,7 @@ template:
 # Tests and sign-off
 # ===========================================================================
 
-test: setup layout
+test: setup layout block
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
@@ -130,6 +130,8 @@ block: $(BLOCK_RESULT)/6_final.odb
 $(BLOCK_RESULT)/6_final.odb: $(GDS) $(wildcard lef/*.lef lib/*/*.lib block/test/*)
 	rm -rf $(BLOCK_DIR) && mkdir -p $(BLOCK_DIR)
 	$(FLOW)
+	$(PYTHON) scripts/block_netlist.py block/test/hoshake_test.v $(BLOCK_RESULT)/6_final.v \
+	  || { rm -f $@; exit 1; }
 
 clean:
 	rm -rf $(BUILD)

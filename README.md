@@ -12,9 +12,11 @@ Two commands build and test the library on a fresh machine. Both install what is
 
 | command | what it does |
 |---|---|
-| `make` | builds the geometry core, every cell's GDS, LEF and device list, and the cells' Liberty and Verilog models in build/ |
+| `make` | builds the geometry core, every cell's GDS, LEF and device list, the cells' Liberty and Verilog models, and the routed test block in build/ |
 | `make test` | runs the project's tests (pytest) |
 
+`make block` places and routes the Release 1 test block (doc/test_block.rst) with
+OpenROAD-flow-scripts and checks that its routed netlist is the structural netlist as written.
 `make pin-access` runs the pin-access check of section 5 alone, which `make test` also runs.
 `make template` measures the kit cells again and rewrites cells/template.json and
 doc/template.rst. `make lef-update` copies the rebuilt abstracts into lef/, and
@@ -29,9 +31,11 @@ The project needs the `signoff` command, installed on the machine, as its sign-o
 It reads signoff/central.toml, which includes the specification's locked limits in
 signoff/central.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item is listed in signoff/pending, the one list of
-what is not met yet, each with its reason. CI (.ci/run) builds from a clean clone, runs
-`make test`, runs `signoff run signoff/central.toml` whole, and prints signoff/pending and
-the wall time of each stage, the characterisation among them.
+what is not met yet, each with its reason. The routed block of the central sign-off is the
+test block that `make block` builds. CI (.ci/run) builds from a clean clone, routes the test
+block, runs `make test`, runs `signoff run signoff/central.toml` whole, and prints
+signoff/pending and the wall time of each stage, the characterisation and the block flow
+among them.
 
 ## 3 Cells
 
