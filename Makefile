@@ -133,3 +133,11 @@ $(BLOCK_RESULT)/6_final.odb: $(GDS) $(wildcard lef/*.lef lib/*/*.lib block/test/
 
 clean:
 	rm -rf $(BUILD)
+
+# ===========================================================================
+# OpenSTA timing of the routed test block
+# ===========================================================================
+
+.PHONY: block-timing
+block-timing: block
+	$(PYTHON) scripts/block_timing.py
