@@ -313,6 +313,19 @@ def least_margin(found, hop):
     return min((row for row in found if row.hop == hop), key=lambda row: row.margin)
 
 
+def misses(found):
+    """Rows below the margin limit or with a negative bound slack, in report order."""
+    found_misses = []
+    for row in found:
+        if row.margin < LIMIT:
+            found_misses.append(f"{row_name(row)}: margin {row.margin:.1%} below {LIMIT:.0%}")
+        for min_max, slack in (("max", row.slack_max), ("min", row.slack_min)):
+            if slack < 0:
+                found_misses.append(f"{row_name(row)}: {min_max} delay bound missed by "
+                                    f"{-slack:.3f} ns")
+    return found_misses
+
+
 def loop_cuts(run):
     """Arcs that OpenSTA disabled to cut loops, leaving out those that the SDC disabled."""
     return [arc for arc in run.disabled
@@ -491,12 +504,18 @@ def main(argv=None):
     try:
         inputs = default_inputs(arguments.netlist, arguments.spef, arguments.sdc,
                                 layout=not arguments.no_spef)
-        report(inputs, arguments.out, arguments.sta)
+        run, found = report(inputs, arguments.out, arguments.sta)
     except TimingError as error:
         print(f"block timing: {error}", file=sys.stderr)
         return 1
     print(f"block timing: {shown(arguments.out / 'timing.txt')} and "
           f"{shown(arguments.out / 'timing.rst')}")
+    for line in misses(found):
+        print(f"block timing: {line}", file=sys.stderr)
+    if misses(found):
+        print("block timing: FAIL", file=sys.stderr)
+        return 1
+    print("block timing: PASS, every margin and bound met")
     return 0
 
 

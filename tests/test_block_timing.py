@@ -189,6 +189,22 @@ def test_margin_limit_mark(margin, mark):
     assert worst[3][0][-1] == mark
 
 
+@pytest.mark.parametrize("margin, slack_max, slack_min, count", [
+    (0.1001, 0.0, 0.0, 0),
+    (0.0999, 0.0, 0.0, 1),
+    (0.1001, -0.001, 0.0, 1),
+    (0.1001, 0.0, -0.001, 1),
+])
+def test_misses_just_past_each_limit(margin, slack_max, slack_min, count):
+    found = block_timing.rows(block_timing.parse(case("good.txt")))
+    found = [row._replace(margin=max(row.margin, 0.2), slack_max=max(row.slack_max, 0.0),
+                          slack_min=max(row.slack_min, 0.0)) for row in found]
+    found[5] = found[5]._replace(margin=margin, slack_max=slack_max, slack_min=slack_min)
+    misses = block_timing.misses(found)
+    assert len(misses) == count, misses
+    assert all(block_timing.row_name(found[5]) in line for line in misses)
+
+
 # ===========================================================================
 # Command line and tool failures
 # ===========================================================================

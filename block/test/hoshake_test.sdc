@@ -26,17 +26,19 @@ set_load 0.0234 [all_outputs]
 
 # Entry: client data through the select, launched by a grant. OpenSTA
 # accepts no grant pin as a start point, so the bound runs from the client
-# request port through the grant. At tt 1.2 V in the Liberty of the kit and
-# the cells, the grant comes 0.36 ns after the request and stage 1's EN falls
-# 0.42 ns after the grant, so the data may take 0.36 + 0.42 / 1.1 = 0.74 ns
-# with its setup for a 10 % margin. OpenSTA adds the latch's setup and hold.
+# request port through the grant. Before layout at tt 1.2 V, the grant comes
+# 0.32 to 0.36 ns after the request and stage 1's EN falls 0.42 ns after the
+# grant, so the data may take 0.36 + 0.42 / 1.1 = 0.74 ns with its setup for
+# a 10 % margin. Where the grant comes sooner the bound is looser than the
+# margin rule, which scripts/block_timing.py checks from the grant itself.
+# OpenSTA adds the latch's setup and hold.
 set_max_delay 0.74 -rise_through [get_pins {u_mutex/G1 u_mutex/G2}] \
   -to [get_pins u_stage1_*/D]
 set_min_delay 0.0 -rise_through [get_pins {u_mutex/G1 u_mutex/G2}] \
   -to [get_pins u_stage1_*/D]
 
 # Stage 1 to stage 2: launched as stage 1's EN rises. The request path from
-# stage 1's RIN to stage 2's EN falling takes 0.40 ns, so the data may take
-# 0.36 ns with its setup.
-set_max_delay 0.36 -through [get_pins u_stage1_*/Q] -to [get_pins u_stage2_*/D]
+# stage 1's RIN to stage 2's EN falling takes 0.465 ns before layout, so the
+# data may take 0.42 ns with its setup.
+set_max_delay 0.42 -through [get_pins u_stage1_*/Q] -to [get_pins u_stage2_*/D]
 set_min_delay 0.0  -through [get_pins u_stage1_*/Q] -to [get_pins u_stage2_*/D]
