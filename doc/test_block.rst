@@ -102,7 +102,7 @@ scripts/block_netlist.py compares the routed netlist with the source, instance b
 instance and pin by pin, with fill cells left out, and `make block` fails on any
 difference.
 
-The figures below are from `make block` on commit 32ccac0, on 8 cores.
+The figures below are from `make block` on commit 1757fd0, on 8 cores.
 
 +-------------------------------+------------------------------------------+
 | figure                        | value                                    |
@@ -154,8 +154,8 @@ Method, section 2: the entry from the grant rising, and hop 1 to 2 from stage 1'
 rising (data) and from u_ctl1 RIN rising (request). The margin is the least request delay
 over the greatest data delay plus the latch's setup, less one.
 
-The worst figures of each hop are listed below, from `make block-timing` on commit ef3ffd2
-with the SDC of this commit, at typ_1p20V_25C. Times are in ns.
+The worst figures of each hop are listed below, from `make block-timing` on commit 1757fd0,
+at typ_1p20V_25C. Times are in ns.
 
 +------------------------+---------------+---------------+---------------+---------------+
 | figure                 | entry, G1     | entry, G2     | 1 to 2, rise  | 1 to 2, fall  |
