@@ -116,3 +116,17 @@ cell-pin-access:
 
 clean:
 	rm -rf $(BUILD)
+
+# ===========================================================================
+# Datasheets
+# ===========================================================================
+
+.PHONY: datasheet-figures datasheets
+
+# Figures of a finished sign-off run, named by RUN ("signoff run ... on commit X")
+SIGNOFF_BUILD ?= $(BUILD)
+datasheet-figures:
+	$(PYTHON) scripts/datasheet.py gather --build $(SIGNOFF_BUILD) --run "$(RUN)"
+
+datasheets:
+	$(PYTHON) scripts/datasheet.py pages
