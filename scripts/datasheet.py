@@ -143,6 +143,10 @@ def relative(path):
 def last_commit(path):
     """Commit that last changed a committed file, which must be unchanged since."""
     name = relative(path)
+    shallow = git("rev-parse", "--is-shallow-repository")
+    if shallow.returncode != 0 or shallow.stdout.strip() != "false":
+        raise DatasheetError(f"the repository is shallow or unreadable, so the commit that "
+                             f"last changed {name} is unknown")
     status = git("status", "--porcelain", "--", name)
     if status.returncode != 0:
         raise DatasheetError(f"git status of {name} failed: {status.stderr.strip()}")
@@ -542,6 +546,20 @@ def read_figures(path):
     for name in figures.limits:
         if name not in figures.specs:
             raise DatasheetError(f"{path}: limit of {name} without its spec rows")
+
+    # Each figure that spec rows judge is judged at every point of its bench
+    judged = {}
+    for rows in figures.specs.values():
+        for where, (figure, _) in rows.items():
+            judged.setdefault(figure, set()).add(where)
+    for figure, wheres in judged.items():
+        points = set(figures.bench(figure.partition(".")[0]))
+        if wheres != points:
+            raise DatasheetError(f"{path}: {figure} has points without a spec row "
+                                 f"{sorted(points - wheres)}")
+    for bench in figures.benches:
+        if not any(figure.partition(".")[0] == bench for figure in judged):
+            raise DatasheetError(f"{path}: no spec row judges bench {bench}")
     return figures
 
 
