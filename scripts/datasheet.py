@@ -226,6 +226,8 @@ def bench_arcs(post):
     while rest:
         word = rest.pop(0)
         if word.startswith("--"):
+            if not rest:
+                raise DatasheetError(f"'{post}' ends with the option {word}")
             rest.pop(0)
         else:
             arcs.append(word)
@@ -1189,7 +1191,9 @@ def index_page(cells, figures):
             "Each central cell has a datasheet with its function, pins, size, leakage, timing "
             "and energy at both Liberty corners, and its sign-off figures. The pages are "
             "listed below.",
-            grid(["cell", "function", "size", "area"], rows)),
+            grid(["cell", "function", "size", "area"], rows),
+            f"Sizes from the LEF abstracts in lef/ and areas from the Liberty of {CORNERS[0]} in "
+            f"lib/, each as of the commit that its page gives."),
         section(
             2, "Sources",
             "The Liberty figures are read at grid points of the tables in lib/, the state "

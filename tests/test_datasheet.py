@@ -482,3 +482,21 @@ def test_gather_of_a_point_without_a_spec_row_is_refused(tmp_path):
                     spec / "compare_c2r" / "slow_1p08V_125C")
     refused(gather(tmp_path), tmp_path / "figures.csv", "without a spec row",
             "slow_1p08V_125C")
+
+
+@pytest.mark.parametrize("post, arcs", [
+    ("python3 benches/compare.py --cycles 2 a_rise a_fall", ["a_rise", "a_fall"]),
+    ("python3 benches/compare.py a_rise --cycles 2", ["a_rise"]),
+])
+def test_bench_arcs_from_the_post_command(post, arcs):
+    assert datasheet.bench_arcs(post) == arcs
+
+
+@pytest.mark.parametrize("post", [
+    "python3 benches/compare.py --cycles",
+    "python3 benches/compare.py --cycles 2",
+    "python3 benches/mutex.py",
+])
+def test_bench_arcs_of_a_faulty_command_are_refused(post):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.bench_arcs(post)
