@@ -22,7 +22,6 @@ sys.path.insert(0, str(ROOT))
 from char.liberty import LibertyError, numbers, read_library, read_table  # noqa: E402
 
 SCRIPT  = "scripts/datasheet.py"
-CONFIG  = ROOT / "signoff" / "central.toml"
 FIGURES = ROOT / "doc" / "datasheets" / "figures.csv"
 PAGES   = ROOT / "doc" / "datasheets"
 
@@ -58,6 +57,8 @@ TAU_NOT_FITTED = re.compile(r"tau not fitted: (\d+) resolved bisection runs betw
 FIGURE_LINE    = re.compile(r"([A-Za-z_]\w*) = (\S+)")
 WORST_ARC      = re.compile(r"worst arc: (\w+)")
 RUN_COMMIT     = re.compile(r"\bcommit ([0-9a-f]{7,40})\b")
+SOURCE_LINE    = re.compile(r"(\S+) ([0-9a-f]{64}) ([0-9a-f]{7})")
+STALE          = "changed since the figures were gathered; run make datasheet-figures"
 
 
 class DatasheetError(Exception):
@@ -125,37 +126,22 @@ def same(first, second, slip):
     return math.isclose(first, second, rel_tol=slip, abs_tol=0)
 
 
-def git(*arguments):
+def digest(path):
     try:
-        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
     except OSError as error:
-        raise DatasheetError(f"cannot run git: {error}")
-    return result
+        raise DatasheetError(f"cannot read {path}: {error}")
 
 
-def relative(path):
-    try:
-        return Path(path).resolve().relative_to(ROOT).as_posix()
-    except ValueError:
-        raise DatasheetError(f"{path} is outside the repository, so no commit names it")
-
-
-def last_commit(path):
-    """Commit that last changed a committed file, which must be unchanged since."""
-    name = relative(path)
-    shallow = git("rev-parse", "--is-shallow-repository")
-    if shallow.returncode != 0 or shallow.stdout.strip() != "false":
-        raise DatasheetError(f"the repository is shallow or unreadable, so the commit that "
-                             f"last changed {name} is unknown")
-    status = git("status", "--porcelain", "--", name)
-    if status.returncode != 0:
-        raise DatasheetError(f"git status of {name} failed: {status.stderr.strip()}")
-    if status.stdout.strip():
-        raise DatasheetError(f"{name} differs from its last commit, so no commit names it")
-    log = git("log", "-1", "--format=%H", "--", name)
-    if log.returncode != 0 or not log.stdout.strip():
-        raise DatasheetError(f"{name} has no commit")
-    return log.stdout.strip()[:7]
+def sources(lib, characterisation, lef):
+    """Files that the pages read, keyed by their name in the repository."""
+    files = {}
+    for cell in CELLS:
+        for corner in CORNERS:
+            files[f"lib/{corner}/{cell}.lib"] = Path(lib) / corner / f"{cell}.lib"
+        files[f"char/cells/{cell}.toml"] = Path(characterisation) / f"{cell}.toml"
+        files[f"lef/{cell}.lef"] = Path(lef) / f"{cell}.lef"
+    return files
 
 
 def point_parts(where, corners):
@@ -189,7 +175,45 @@ def folder_of(where):
 # Gathering from a sign-off run
 # ===========================================================================
 
-def load_config(path):
+def git(repo, *arguments):
+    try:
+        result = subprocess.run(["git", *arguments], cwd=repo, capture_output=True, text=True)
+    except OSError as error:
+        raise DatasheetError(f"cannot run git: {error}")
+    return result
+
+
+def relative(path, repo):
+    try:
+        return Path(path).resolve().relative_to(Path(repo).resolve()).as_posix()
+    except ValueError:
+        raise DatasheetError(f"{path} is outside the repository, so no commit names it")
+
+
+def last_commit(repo, name):
+    """Commit that last changed a committed file, which must be unchanged since."""
+    shallow = git(repo, "rev-parse", "--is-shallow-repository")
+    if shallow.returncode != 0 or shallow.stdout.strip() != "false":
+        raise DatasheetError(f"the repository is shallow or unreadable, so the commit that "
+                             f"last changed {name} is unknown")
+    status = git(repo, "status", "--porcelain", "--", name)
+    if status.returncode != 0:
+        raise DatasheetError(f"git status of {name} failed: {status.stderr.strip()}")
+    if status.stdout.strip():
+        raise DatasheetError(f"{name} differs from its last commit, so no commit names it")
+    log = git(repo, "log", "-1", "--format=%H", "--", name)
+    if log.returncode != 0 or not log.stdout.strip():
+        raise DatasheetError(f"{name} has no commit")
+    return log.stdout.strip()[:7]
+
+
+def source_rows(repo):
+    """Name, sha256 and last commit of every file that the pages read."""
+    files = sources(Path(repo) / "lib", Path(repo) / "char" / "cells", Path(repo) / "lef")
+    return [(name, digest(path), last_commit(repo, name)) for name, path in files.items()]
+
+
+def load_config(path, repo):
     """Corners, benches and limited spec rows of a sign-off configuration
     and its included limits."""
     def load(file):
@@ -202,7 +226,7 @@ def load_config(path):
     files = [Path(path)]
     parts = [main]
     if "include" in main:
-        files.append(ROOT / main["include"])
+        files.append(Path(repo) / main["include"])
         parts.append(load(files[-1]))
 
     corners, benches, specs = {}, {}, []
@@ -314,19 +338,19 @@ def read_values(path):
     return values
 
 
-def check_run_commit(run, report_inputs, config_files):
+def check_run_commit(run, report_inputs, config_files, repo):
     """The commit that the run name gives must hold the committed inputs
     that the run recorded, and the configuration read here."""
     match = RUN_COMMIT.search(run)
     if not match:
         raise DatasheetError("the run name must say which commit it ran on ('... on commit X')")
     commit = match.group(1)
-    found = git("rev-parse", "--verify", "--quiet", f"{commit}^{{commit}}")
+    found = git(repo, "rev-parse", "--verify", "--quiet", f"{commit}^{{commit}}")
     if found.returncode != 0:
         raise DatasheetError(f"commit {commit} of the run name is not in this repository")
 
     def content(name):
-        shown = subprocess.run(["git", "show", f"{commit}:{name}"], cwd=ROOT, capture_output=True)
+        shown = subprocess.run(["git", "show", f"{commit}:{name}"], cwd=repo, capture_output=True)
         return shown.stdout if shown.returncode == 0 else None
 
     checked = 0
@@ -340,18 +364,18 @@ def check_run_commit(run, report_inputs, config_files):
     if not checked:
         raise DatasheetError("the run's report records no committed input to hold the commit to")
     for file in config_files:
-        name = relative(file)
+        name = relative(file, repo)
         if content(name) != Path(file).read_bytes():
             raise DatasheetError(f"{name} differs from commit {commit}")
 
 
-def gather(build, run, config, out):
+def gather(build, run, config, out, repo=ROOT):
     if not run or not run.strip():
         raise DatasheetError("no run name; give RUN=\"signoff run ... on commit X\"")
     if "\n" in run:
         raise DatasheetError("the run name must be one line")
     run = run.strip()
-    corners, benches, specs, config_files = load_config(config)
+    corners, benches, specs, config_files = load_config(config, repo)
     folder = Path(build) / "signoff" / Path(config).stem
     try:
         report = json.loads((folder / "report.json").read_text())
@@ -359,7 +383,7 @@ def gather(build, run, config, out):
         raise DatasheetError(f"cannot read the run's report: {error}")
     if not isinstance(report.get("inputs"), dict):
         raise DatasheetError(f"{folder / 'report.json'} records no inputs")
-    check_run_commit(run, report["inputs"], config_files)
+    check_run_commit(run, report["inputs"], config_files, repo)
     values = read_values(folder / "spec" / "values.csv")
 
     # Bench figures at every point that the run holds
@@ -438,12 +462,15 @@ def gather(build, run, config, out):
         rows.append([f"spec:{name}", where, *point_parts(where, corners), figure, text])
     for name, figure, text in limit_rows:
         rows.append([f"limit:{name}", "", "", "", "", figure, text])
+    recorded = source_rows(repo)
 
     text = io.StringIO()
     text.write(f"# Sign-off figures of the datasheets, written by {SCRIPT} "
                f"(make datasheet-figures); do not edit by hand.\n")
     text.write(f"# run: {run}\n")
     text.write(f"# rows: {len(rows)}\n")
+    for name, sha, commit in recorded:
+        text.write(f"# source: {name} {sha} {commit}\n")
     writer = csv.writer(text, lineterminator="\n")
     writer.writerow(COLUMNS)
     writer.writerows(rows)
@@ -462,11 +489,15 @@ class Figures:
         self.points = {}
         self.specs = {}
         self.limits = {}
+        self.sources = {}
 
     def bench(self, name):
         if name not in self.benches:
             raise DatasheetError(f"the figures file holds no point of bench {name}")
         return self.benches[name]
+
+    def commit(self, name):
+        return self.sources[name][1]
 
     def label(self, where):
         process, supply, temp = self.points[where]
@@ -478,11 +509,20 @@ def read_figures(path):
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise DatasheetError(f"cannot read the figures file: {error}")
-    head = {}
+    head, recorded = {}, {}
     position = 0
     while position < len(lines) and lines[position].startswith("#"):
         key, colon, text = lines[position][1:].strip().partition(":")
-        if colon and key in ("run", "rows"):
+        if colon and key == "source":
+            match = SOURCE_LINE.fullmatch(text.strip())
+            if not match:
+                raise DatasheetError(f"{path}:{position + 1}: a source line needs a name, a "
+                                     f"sha256 and a seven-digit commit: '{text.strip()}'")
+            name, sha, commit = match.groups()
+            if name in recorded:
+                raise DatasheetError(f"{path}:{position + 1}: {name} is recorded twice")
+            recorded[name] = (sha, commit)
+        elif colon and key in ("run", "rows"):
             if key in head:
                 raise DatasheetError(f"{path}: a second '# {key}:' line")
             head[key] = text.strip()
@@ -493,6 +533,7 @@ def read_figures(path):
         raise DatasheetError(f"{path}: no row count ('# rows: N')")
 
     figures = Figures(head["run"])
+    figures.sources = recorded
     rows = list(csv.reader(io.StringIO("\n".join(lines[position:]))))
     if not rows or rows[0] != COLUMNS:
         raise DatasheetError(f"{path}: the column line is not {','.join(COLUMNS)}")
@@ -789,8 +830,8 @@ def read_cell(cell, lib, characterisation, lef):
         raise DatasheetError(f"{cell}: the LEF size {width:g} x {height:g} um is not the "
                              f"Liberty area {first['area']:g} um2")
     return {"corners": corners, "size": (width, height),
-            "sources": {"lib": [Path(lib) / corner / f"{cell}.lib" for corner in CORNERS],
-                        "toml": source, "lef": abstract}}
+            "sources": {"lib": [f"lib/{corner}/{cell}.lib" for corner in CORNERS],
+                        "toml": f"char/cells/{cell}.toml", "lef": f"lef/{cell}.lef"}}
 
 
 # ===========================================================================
@@ -851,15 +892,15 @@ def when_text(when):
     return f"``{when}``" if when else "(none)"
 
 
-def liberty_line(sources):
-    commits = {corner: last_commit(path) for corner, path in zip(CORNERS, sources)}
+def liberty_line(names, figures):
+    commits = {corner: figures.commit(name) for corner, name in zip(CORNERS, names)}
     if len(set(commits.values())) == 1:
         return f"Liberty from `make liberty-update`, lib/ as of commit {commits[CORNERS[0]]}."
     parts = series(f"lib/{corner} as of commit {commit}" for corner, commit in commits.items())
     return f"Liberty from `make liberty-update`, {parts}."
 
 
-def function_section(cell, data, liberty):
+def function_section(cell, data, liberty, commit):
     typical = data["corners"][CORNERS[0]]
     inputs, nodes, rows = typical["statetable"]
     header = inputs + nodes + [f"{node} next" for node in nodes]
@@ -870,14 +911,13 @@ def function_section(cell, data, liberty):
             raise DatasheetError(f"{cell}: statetable row '{row}' does not fit its names")
         body.append(parts[0] + parts[1] + parts[2])
     outputs = series(f"{pin} = {function}" for pin, (function, _) in typical["outputs"].items())
-    toml = data["sources"]["toml"]
     return section(
         1, "Function",
         CELLS[cell].text,
         f"The state table is listed below. L and H are low and high, - is any value, N keeps "
         f"the node and X leaves it unknown. The outputs follow the nodes as {outputs}.",
         grid(header, body),
-        f"State table from char/cells/{cell}.toml as of commit {last_commit(toml)}, equal to "
+        f"State table from char/cells/{cell}.toml as of commit {commit}, equal to "
         f"the Liberty statetable. {liberty}")
 
 
@@ -903,7 +943,7 @@ def pins_section(cell, data, liberty):
         liberty)
 
 
-def size_section(cell, data, liberty):
+def size_section(cell, data, liberty, commit):
     typical, slow = (data["corners"][corner] for corner in CORNERS)
     width, height = data["size"]
     rows = [["size", f"{width:.2f} x {height:.2f} um"],
@@ -915,8 +955,7 @@ def size_section(cell, data, liberty):
         "The size of the cell and its leakage are listed below. The leakage is the "
         "cell_leakage_power of each corner, the mean over the stable states.",
         grid(["quantity", "value"], rows),
-        f"Size from the LEF abstract lef/{cell}.lef as of commit "
-        f"{last_commit(data['sources']['lef'])}. {liberty}")
+        f"Size from the LEF abstract lef/{cell}.lef as of commit {commit}. {liberty}")
 
 
 def timing_section(number, corner, data, liberty):
@@ -1161,11 +1200,11 @@ def banner(name, description):
 
 
 def page(cell, data, figures):
-    liberty = liberty_line(data["sources"]["lib"])
+    liberty = liberty_line(data["sources"]["lib"], figures)
     sections = [
-        function_section(cell, data, liberty),
+        function_section(cell, data, liberty, figures.commit(data["sources"]["toml"])),
         pins_section(cell, data, liberty),
-        size_section(cell, data, liberty),
+        size_section(cell, data, liberty, figures.commit(data["sources"]["lef"])),
         timing_section(4, CORNERS[0], data, liberty),
         timing_section(5, CORNERS[1], data, liberty),
         energy_section(6, data, liberty),
@@ -1199,14 +1238,33 @@ def index_page(cells, figures):
             "The Liberty figures are read at grid points of the tables in lib/, the state "
             "tables from char/cells/ and the sizes from lef/. The sign-off figures come from "
             "doc/datasheets/figures.csv, which `make datasheet-figures RUN=\"...\"` gathers "
-            "from a finished run of signoff/central.toml and which names that run. `make "
-            "datasheets` writes the pages from these files alone, so no sign-off run is needed "
-            "to rebuild them.",
+            "from a finished run of signoff/central.toml and which names that run. The gather "
+            "also records the sha256 of every Liberty, state table and LEF file that the pages "
+            "read, with the commit that last changed it. `make datasheets` writes the pages "
+            "from these files alone and reads no git history, so neither a sign-off run nor a "
+            "full clone is needed to rebuild them. It stops at a file whose sha256 differs from "
+            "the recorded one, and the figures must then be gathered again once that file is "
+            "committed.",
             f"The present figures come from {figures.run}.")]) + "\n"
+
+
+def check_sources(figures, files):
+    """Every file that the pages read, as the gather recorded it."""
+    missing = [name for name in files if name not in figures.sources]
+    if missing:
+        raise DatasheetError(f"the figures file records no sha256 of {missing[0]}; "
+                             f"run make datasheet-figures")
+    extra = sorted(set(figures.sources) - set(files))
+    if extra:
+        raise DatasheetError(f"the figures file records {extra[0]}, which no page reads")
+    for name, path in files.items():
+        if digest(path) != figures.sources[name][0]:
+            raise DatasheetError(f"{name} {STALE}")
 
 
 def write_pages(lib, characterisation, lef, figures_path, out):
     figures = read_figures(figures_path)
+    check_sources(figures, sources(lib, characterisation, lef))
     cells = {cell: read_cell(cell, lib, characterisation, lef) for cell in CELLS}
     pages = {f"{cell}.rst": page(cell, data, figures) for cell, data in cells.items()}
     pages["index.rst"] = index_page(cells, figures)
@@ -1226,8 +1284,10 @@ def main(argv=None):
     collect = commands.add_parser("gather", help="sign-off figures of a finished run")
     collect.add_argument("--build", required=True, help="build folder that holds signoff/")
     collect.add_argument("--run", default="", help="name of the run, with its commit")
-    collect.add_argument("--config", default=str(CONFIG))
+    collect.add_argument("--config", help="sign-off configuration (signoff/central.toml)")
     collect.add_argument("--out", default=str(FIGURES))
+    collect.add_argument("--repo", default=str(ROOT),
+                         help="repository whose lib/, char/cells/ and lef/ are recorded")
     write = commands.add_parser("pages", help="datasheet pages")
     write.add_argument("--lib", default=str(ROOT / "lib"))
     write.add_argument("--cells", default=str(ROOT / "char" / "cells"))
@@ -1238,7 +1298,8 @@ def main(argv=None):
 
     try:
         if args.command == "gather":
-            count = gather(args.build, args.run, args.config, args.out)
+            config = args.config or Path(args.repo) / "signoff" / "central.toml"
+            count = gather(args.build, args.run, config, args.out, Path(args.repo))
             print(f"datasheet: {count} figure rows in {args.out}")
         else:
             names = write_pages(args.lib, args.cells, args.lef, args.figures, args.out)

@@ -59,7 +59,14 @@ def refused(result, written, *words):
 # Committed pages
 # ===========================================================================
 
-def test_committed_pages_are_current(tmp_path):
+def no_subprocess(*arguments, **options):
+    raise AssertionError(f"the page step started a process: {arguments}")
+
+
+def test_committed_pages_are_current(tmp_path, monkeypatch):
+    # Any git lookup would start a process, so none may start here
+    monkeypatch.setattr(subprocess, "run", no_subprocess)
+    monkeypatch.setattr(subprocess, "Popen", no_subprocess)
     result = pages(tmp_path)
     assert result.returncode == 0, result.stderr
     written = sorted(path.name for path in (tmp_path / "out").iterdir())
@@ -86,6 +93,17 @@ def liberty_copy(tmp_path):
     return copy
 
 
+def recorded(tmp_path, name, path):
+    """The committed figures with the sha256 of an edited copy recorded for
+    the file of that name, so that the page step reads the copy."""
+    text = FIGURES.read_text()
+    old = next(line for line in text.splitlines() if line.startswith(f"# source: {name} "))
+    sha = hashlib.sha256(path.read_bytes()).hexdigest()
+    figures = tmp_path / "figures.csv"
+    figures.write_text(text.replace(old, f"# source: {name} {sha} {old.split()[-1]}"))
+    return figures
+
+
 def test_missing_liberty_is_refused(tmp_path):
     lib = liberty_copy(tmp_path)
     (lib / "slow_1p08V_125C" / "hoshake_mutex2_1.lib").unlink()
@@ -95,8 +113,10 @@ def test_missing_liberty_is_refused(tmp_path):
 
 def test_garbled_liberty_is_refused(tmp_path):
     lib = liberty_copy(tmp_path)
-    shutil.copy(CASES / "garbled.lib", lib / "typ_1p20V_25C" / "hoshake_c2r_1.lib")
-    refused(pages(tmp_path, "--lib", str(lib)), tmp_path / "out",
+    path = lib / "typ_1p20V_25C" / "hoshake_c2r_1.lib"
+    shutil.copy(CASES / "garbled.lib", path)
+    figures = recorded(tmp_path, "lib/typ_1p20V_25C/hoshake_c2r_1.lib", path)
+    refused(pages(tmp_path, "--lib", str(lib), "--figures", str(figures)), tmp_path / "out",
             "hoshake_c2r_1.lib", "ends inside a statement")
 
 
@@ -104,7 +124,8 @@ def test_liberty_without_the_grid_point_is_refused(tmp_path):
     lib = liberty_copy(tmp_path)
     path = lib / "typ_1p20V_25C" / "hoshake_ac2p_1.lib"
     path.write_text(path.read_text().replace("0.0966", "0.0967"))
-    refused(pages(tmp_path, "--lib", str(lib)), tmp_path / "out",
+    figures = recorded(tmp_path, "lib/typ_1p20V_25C/hoshake_ac2p_1.lib", path)
+    refused(pages(tmp_path, "--lib", str(lib), "--figures", str(figures)), tmp_path / "out",
             "hoshake_ac2p_1.lib", "0.0966 is not a point of its index")
 
 
@@ -182,6 +203,67 @@ def test_figures_with_a_swapped_ratio_are_refused(tmp_path):
     path.write_text(text.replace(line, line.replace("0.8785239447", "1.138272458")))
     refused(pages(tmp_path, "--figures", str(path)), tmp_path / "out",
             "ratio_a_rise is 1.13827, the delays give 0.878524")
+
+
+# ===========================================================================
+# Sources changed since the gather
+# ===========================================================================
+
+@pytest.mark.parametrize("option, folder, name", [
+    ("--lib",   "lib",        "lib/typ_1p20V_25C/hoshake_c2r_1.lib"),
+    ("--lib",   "lib",        "lib/slow_1p08V_125C/hoshake_mutex2_1.lib"),
+    ("--cells", "char/cells", "char/cells/hoshake_hbctl_1.toml"),
+    ("--lef",   "lef",        "lef/hoshake_ac2p_1.lef"),
+])
+def test_source_changed_since_the_gather_is_refused(tmp_path, option, folder, name):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / folder, copy)
+    path = copy / Path(name).relative_to(folder)
+    data = bytearray(path.read_bytes())
+    middle = len(data) // 2
+    data[middle] = ord("1") if data[middle] == ord("0") else ord("0")
+    path.write_bytes(bytes(data))
+    result = pages(tmp_path, option, str(copy))
+    refused(result, tmp_path / "out")
+    assert result.stderr == f"datasheet: {name} changed since the figures were gathered; " \
+        f"run make datasheet-figures\n"
+
+
+def source_line(name):
+    return lambda line: line.startswith(f"# source: {name} ")
+
+
+def any_source(line):
+    return line.startswith("# source: ")
+
+
+@pytest.mark.parametrize("dropped, count, words", [
+    (source_line("lef/hoshake_hbctl_1.lef"), 1, ["records no sha256 of lef/hoshake_hbctl_1.lef"]),
+    (any_source, 16, ["records no sha256 of lib/typ_1p20V_25C/hoshake_c2r_1.lib"]),
+])
+def test_figures_without_a_source_line_are_refused(tmp_path, dropped, count, words):
+    path = edited_figures(tmp_path, dropped, count, recount=False)
+    refused(pages(tmp_path, "--figures", str(path)), tmp_path / "out", *words)
+
+
+SOURCE_EDITS = {
+    "short_sha": (lambda line: line[:-20] + line[-19:], ["needs a name, a sha256"]),
+    "long_commit": (lambda line: line + "0", ["needs a name, a sha256"]),
+    "no_commit": (lambda line: line.rsplit(" ", 1)[0], ["needs a name, a sha256"]),
+    "twice": (lambda line: f"{line}\n{line}", ["lef/hoshake_c2r_1.lef is recorded twice"]),
+    "unread_file": (lambda line: f"{line}\n{line.replace('hoshake_c2r_1.lef', 'other.lef')}",
+                    ["records lef/other.lef, which no page reads"]),
+}
+
+
+@pytest.mark.parametrize("case", SOURCE_EDITS)
+def test_figures_with_a_faulty_source_line_are_refused(tmp_path, case):
+    change, words = SOURCE_EDITS[case]
+    text = FIGURES.read_text()
+    old = next(line for line in text.splitlines() if source_line("lef/hoshake_c2r_1.lef")(line))
+    path = tmp_path / "figures.csv"
+    path.write_text(text.replace(old, change(old)))
+    refused(pages(tmp_path, "--figures", str(path)), tmp_path / "out", *words)
 
 
 # ===========================================================================
@@ -366,23 +448,55 @@ POSTS = {
     "mutex/typ_1p20V_25C_temp_25_vdd_1.2":    "mutex_fitted.txt",
     "mutex/slow_1p08V_125C_temp_-40_vdd_0.5": "mutex_unfitted.txt",
 }
-INPUT = "lib/typ_1p20V_25C/hoshake_c2r_1.lib"
+INPUT   = "lib/typ_1p20V_25C/hoshake_c2r_1.lib"
+CONFIGS = ("tests/cases/datasheet/run/central.toml",
+           "tests/cases/datasheet/run/central.limits.toml")
+
+# Commits of the gather cases, kept apart from the user's own git settings
+GIT = dict(ENVIRONMENT, GIT_CONFIG_NOSYSTEM="1", GIT_CONFIG_GLOBAL=os.devnull,
+           GIT_AUTHOR_NAME="hoshake tests", GIT_AUTHOR_EMAIL="tests@hoshake.invalid",
+           GIT_COMMITTER_NAME="hoshake tests", GIT_COMMITTER_EMAIL="tests@hoshake.invalid",
+           GIT_AUTHOR_DATE="2026-01-01T00:00:00Z", GIT_COMMITTER_DATE="2026-01-01T00:00:00Z")
 
 
-def head():
-    return subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True,
+def git(repo, *arguments):
+    return subprocess.run(["git", *arguments], cwd=repo, env=GIT, capture_output=True,
                           text=True, check=True).stdout.strip()
 
 
-def fake_run(tmp_path):
+def head(repo):
+    return git(repo, "rev-parse", "--short=7", "HEAD")
+
+
+def commit(repo, message):
+    git(repo, "add", "-A")
+    git(repo, "commit", "-q", "-m", message)
+    return head(repo)
+
+
+def repository(tmp_path):
+    """A repository of its own that holds the files the pages read and the
+    small configuration in one commit, so that the gather cases need no
+    history of the project."""
+    repo = tmp_path / "repo"
+    names = list(datasheet.sources(Path("lib"), Path("char/cells"), Path("lef"))) + list(CONFIGS)
+    for name in names:
+        (repo / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, repo / name)
+    git(repo, "init", "-q")
+    commit(repo, "Sources of the datasheets")
+    return repo
+
+
+def fake_run(tmp_path, repo):
     """A run folder of the small configuration, whose report holds one
-    committed input as the present commit has it."""
+    committed input as the repository's last commit has it."""
     spec = tmp_path / "build" / "signoff" / "central" / "spec"
     for folder, case in POSTS.items():
         (spec / folder).mkdir(parents=True)
         shutil.copy(RUN / case, spec / folder / "post.log")
     shutil.copy(RUN / "values.csv", spec / "values.csv")
-    held = subprocess.run(["git", "show", f"HEAD:{INPUT}"], cwd=ROOT, capture_output=True,
+    held = subprocess.run(["git", "show", f"HEAD:{INPUT}"], cwd=repo, capture_output=True,
                           check=True).stdout
     report = {"inputs": {INPUT: hashlib.sha256(held).hexdigest(),
                          "build/gds/hoshake_c2r_1.gds": "0" * 64}}
@@ -390,21 +504,31 @@ def fake_run(tmp_path):
     return spec
 
 
-def gather(tmp_path, name=None):
-    name = f"signoff run of the gather case on commit {head()[:7]}" if name is None else name
+def gather(tmp_path, repo, name=None):
+    name = f"signoff run of the gather case on commit {head(repo)}" if name is None else name
     return run("gather", "--build", str(tmp_path / "build"), "--run", name,
-               "--config", str(RUN / "central.toml"), "--out", str(tmp_path / "figures.csv"))
+               "--repo", str(repo), "--config", str(repo / CONFIGS[0]),
+               "--out", str(tmp_path / "figures.csv"))
+
+
+def gathered_sources(tmp_path):
+    lines = (tmp_path / "figures.csv").read_text().splitlines()
+    return {line.split()[2]: tuple(line.split()[3:]) for line in lines
+            if line.startswith("# source: ")}
 
 
 def test_gather_writes_the_named_run(tmp_path):
-    fake_run(tmp_path)
-    result = gather(tmp_path)
+    repo = repository(tmp_path)
+    fake_run(tmp_path, repo)
+    result = gather(tmp_path, repo)
     assert result.returncode == 0, result.stderr
+    first = head(repo)
     lines = (tmp_path / "figures.csv").read_text().splitlines()
     assert "written by scripts/datasheet.py" in lines[0]
-    assert lines[1] == f"# run: signoff run of the gather case on commit {head()[:7]}"
+    assert lines[1] == f"# run: signoff run of the gather case on commit {first}"
     assert lines[2] == "# rows: 68"
-    rows = lines[4:]
+    assert lines[19] == ",".join(datasheet.COLUMNS)
+    rows = lines[20:]
     assert len(rows) == 68
     for row in ["compare_c2r,typ_1p20V_25C,tt,1.2,25,kit_a_fall_ps,284.0544",
                 "compare_hbctl,typ_1p20V_25C,tt,1.2,25,arcs,2",
@@ -418,6 +542,54 @@ def test_gather_writes_the_named_run(tmp_path):
         assert row in rows
     assert not any(",mutex_tau" in row or ",ramp_ps," in row for row in rows)
 
+    # Every file that the pages read, with its sha256 and the one commit
+    names = list(datasheet.sources(Path("lib"), Path("char/cells"), Path("lef")))
+    assert len(names) == 16
+    assert gathered_sources(tmp_path) == {
+        name: (hashlib.sha256((ROOT / name).read_bytes()).hexdigest(), first) for name in names}
+
+
+@pytest.mark.parametrize("order", [
+    ("lef/hoshake_hbctl_1.lef", "char/cells/hoshake_c2r_1.toml"),
+    ("char/cells/hoshake_c2r_1.toml", "lef/hoshake_hbctl_1.lef"),
+])
+def test_gather_names_the_last_commit_of_each_source(tmp_path, order):
+    repo = repository(tmp_path)
+    first = head(repo)
+    later = []
+    for name in order:
+        with open(repo / name, "a") as file:
+            file.write("\n# changed\n")
+        later.append(commit(repo, f"Change {name}"))
+    fake_run(tmp_path, repo)
+    result = gather(tmp_path, repo)
+    assert result.returncode == 0, result.stderr
+    found = gathered_sources(tmp_path)
+    for name, expected in zip(order, later):
+        assert found[name] == (hashlib.sha256((repo / name).read_bytes()).hexdigest(), expected)
+    assert {found[name][1] for name in found if name not in order} == {first}
+
+
+def test_gather_with_an_uncommitted_source_is_refused(tmp_path):
+    repo = repository(tmp_path)
+    fake_run(tmp_path, repo)
+    with open(repo / "lef" / "hoshake_mutex2_1.lef", "a") as file:
+        file.write("\n")
+    refused(gather(tmp_path, repo), tmp_path / "figures.csv",
+            "lef/hoshake_mutex2_1.lef differs from its last commit")
+
+
+def test_gather_in_a_shallow_clone_is_refused(tmp_path):
+    repo = repository(tmp_path)
+    with open(repo / "lef" / "hoshake_mutex2_1.lef", "a") as file:
+        file.write("\n")
+    commit(repo, "Second commit, so that a clone of depth 1 cuts the history")
+    shallow = tmp_path / "shallow"
+    git(tmp_path, "clone", "-q", "--depth", "1", f"file://{repo}", str(shallow))
+    fake_run(tmp_path, shallow)
+    refused(gather(tmp_path, shallow), tmp_path / "figures.csv",
+            "shallow", "lib/typ_1p20V_25C/hoshake_c2r_1.lib")
+
 
 @pytest.mark.parametrize("name, words", [
     ("",                               ["no run name"]),
@@ -426,8 +598,9 @@ def test_gather_writes_the_named_run(tmp_path):
     ("signoff run on commit 0123456",  ["not in this repository"]),
 ])
 def test_gather_without_a_true_run_name_is_refused(tmp_path, name, words):
-    fake_run(tmp_path)
-    refused(gather(tmp_path, name), tmp_path / "figures.csv", *words)
+    repo = repository(tmp_path)
+    fake_run(tmp_path, repo)
+    refused(gather(tmp_path, repo, name), tmp_path / "figures.csv", *words)
 
 
 def edit(path, old, new):
@@ -456,31 +629,35 @@ EDITS = {
 
 @pytest.mark.parametrize("case", EDITS)
 def test_gather_of_a_faulty_run_is_refused(tmp_path, case):
-    spec = fake_run(tmp_path)
+    repo = repository(tmp_path)
+    spec = fake_run(tmp_path, repo)
     name, old, new, words = EDITS[case]
     edit(spec / name, old, new)
-    refused(gather(tmp_path), tmp_path / "figures.csv", *words)
+    refused(gather(tmp_path, repo), tmp_path / "figures.csv", *words)
 
 
 def test_gather_of_a_run_on_other_inputs_is_refused(tmp_path):
-    spec = fake_run(tmp_path)
+    repo = repository(tmp_path)
+    spec = fake_run(tmp_path, repo)
     report = json.loads((spec.parent / "report.json").read_text())
     report["inputs"][INPUT] = "f" * 64
     (spec.parent / "report.json").write_text(json.dumps(report))
-    refused(gather(tmp_path), tmp_path / "figures.csv", "does not hold", INPUT)
+    refused(gather(tmp_path, repo), tmp_path / "figures.csv", "does not hold", INPUT)
 
 
 def test_gather_of_a_point_without_its_log_is_refused(tmp_path):
-    spec = fake_run(tmp_path)
+    repo = repository(tmp_path)
+    spec = fake_run(tmp_path, repo)
     (spec / "compare_c2r" / "typ_1p20V_25C" / "post.log").unlink()
-    refused(gather(tmp_path), tmp_path / "figures.csv", "cannot read", "post.log")
+    refused(gather(tmp_path, repo), tmp_path / "figures.csv", "cannot read", "post.log")
 
 
 def test_gather_of_a_point_without_a_spec_row_is_refused(tmp_path):
-    spec = fake_run(tmp_path)
+    repo = repository(tmp_path)
+    spec = fake_run(tmp_path, repo)
     shutil.copytree(spec / "compare_c2r" / "typ_1p20V_25C",
                     spec / "compare_c2r" / "slow_1p08V_125C")
-    refused(gather(tmp_path), tmp_path / "figures.csv", "without a spec row",
+    refused(gather(tmp_path, repo), tmp_path / "figures.csv", "without a spec row",
             "slow_1p08V_125C")
 
 
