@@ -213,21 +213,27 @@ def source_rows(repo):
     return [(name, digest(path), last_commit(repo, name)) for name, path in files.items()]
 
 
-def load_config(path, repo):
-    """Corners, benches and limited spec rows of a sign-off configuration
-    and its included limits."""
-    def load(file):
-        try:
-            return tomllib.loads(Path(file).read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise DatasheetError(f"cannot read {file}: {error}")
+def held_file(repo, commit, name):
+    shown = subprocess.run(["git", "show", f"{commit}:{name}"], cwd=repo, capture_output=True)
+    return shown.stdout if shown.returncode == 0 else None
 
-    main = load(path)
-    files = [Path(path)]
+
+def load_config(name, repo, commit):
+    """Corners, benches and limited spec rows of a sign-off configuration
+    and its included limits, as the run's commit holds them."""
+    def load(file):
+        held = held_file(repo, commit, file)
+        if held is None:
+            raise DatasheetError(f"commit {commit} holds no {file}")
+        try:
+            return tomllib.loads(held.decode())
+        except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"cannot read {file} of commit {commit}: {error}")
+
+    main = load(name)
     parts = [main]
     if "include" in main:
-        files.append(Path(repo) / main["include"])
-        parts.append(load(files[-1]))
+        parts.append(load(main["include"]))
 
     corners, benches, specs = {}, {}, []
     for part in parts:
@@ -238,8 +244,8 @@ def load_config(path, repo):
             benches[bench["name"]] = bench["post"]
         specs += part.get("spec", [])
     if not corners:
-        raise DatasheetError(f"{path} and its include name no corner with process, vdd and temp")
-    return corners, benches, specs, files
+        raise DatasheetError(f"{name} and its include name no corner with process, vdd and temp")
+    return corners, benches, specs
 
 
 def bench_arcs(post):
@@ -338,9 +344,7 @@ def read_values(path):
     return values
 
 
-def check_run_commit(run, report_inputs, config_files, repo):
-    """The commit that the run name gives must hold the committed inputs
-    that the run recorded, and the configuration read here."""
+def run_commit(run, repo):
     match = RUN_COMMIT.search(run)
     if not match:
         raise DatasheetError("the run name must say which commit it ran on ('... on commit X')")
@@ -348,25 +352,22 @@ def check_run_commit(run, report_inputs, config_files, repo):
     found = git(repo, "rev-parse", "--verify", "--quiet", f"{commit}^{{commit}}")
     if found.returncode != 0:
         raise DatasheetError(f"commit {commit} of the run name is not in this repository")
+    return commit
 
-    def content(name):
-        shown = subprocess.run(["git", "show", f"{commit}:{name}"], cwd=repo, capture_output=True)
-        return shown.stdout if shown.returncode == 0 else None
 
+def check_run_inputs(commit, report_inputs, repo):
+    """The commit that the run name gives must hold the committed inputs
+    that the run recorded."""
     checked = 0
-    for name, digest in sorted(report_inputs.items()):
+    for name, sha in sorted(report_inputs.items()):
         if name.startswith("build/"):
             continue
-        held = content(name)
-        if held is None or hashlib.sha256(held).hexdigest() != digest:
+        held = held_file(repo, commit, name)
+        if held is None or hashlib.sha256(held).hexdigest() != sha:
             raise DatasheetError(f"the run read a {name} that commit {commit} does not hold")
         checked += 1
     if not checked:
         raise DatasheetError("the run's report records no committed input to hold the commit to")
-    for file in config_files:
-        name = relative(file, repo)
-        if content(name) != Path(file).read_bytes():
-            raise DatasheetError(f"{name} differs from commit {commit}")
 
 
 def gather(build, run, config, out, repo=ROOT):
@@ -375,7 +376,9 @@ def gather(build, run, config, out, repo=ROOT):
     if "\n" in run:
         raise DatasheetError("the run name must be one line")
     run = run.strip()
-    corners, benches, specs, config_files = load_config(config, repo)
+    commit = run_commit(run, repo)
+    config = relative(Path(repo) / config, repo)
+    corners, benches, specs = load_config(config, repo, commit)
     folder = Path(build) / "signoff" / Path(config).stem
     try:
         report = json.loads((folder / "report.json").read_text())
@@ -383,7 +386,7 @@ def gather(build, run, config, out, repo=ROOT):
         raise DatasheetError(f"cannot read the run's report: {error}")
     if not isinstance(report.get("inputs"), dict):
         raise DatasheetError(f"{folder / 'report.json'} records no inputs")
-    check_run_commit(run, report["inputs"], config_files, repo)
+    check_run_inputs(commit, report["inputs"], repo)
     values = read_values(folder / "spec" / "values.csv")
 
     # Bench figures at every point that the run holds
@@ -1284,7 +1287,8 @@ def main(argv=None):
     collect = commands.add_parser("gather", help="sign-off figures of a finished run")
     collect.add_argument("--build", required=True, help="build folder that holds signoff/")
     collect.add_argument("--run", default="", help="name of the run, with its commit")
-    collect.add_argument("--config", help="sign-off configuration (signoff/central.toml)")
+    collect.add_argument("--config", default="signoff/central.toml",
+                         help="sign-off configuration, as the run's commit holds it")
     collect.add_argument("--out", default=str(FIGURES))
     collect.add_argument("--repo", default=str(ROOT),
                          help="repository whose lib/, char/cells/ and lef/ are recorded")
@@ -1298,8 +1302,7 @@ def main(argv=None):
 
     try:
         if args.command == "gather":
-            config = args.config or Path(args.repo) / "signoff" / "central.toml"
-            count = gather(args.build, args.run, config, args.out, Path(args.repo))
+            count = gather(args.build, args.run, args.config, args.out, Path(args.repo))
             print(f"datasheet: {count} figure rows in {args.out}")
         else:
             names = write_pages(args.lib, args.cells, args.lef, args.figures, args.out)

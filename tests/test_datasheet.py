@@ -645,6 +645,45 @@ def test_gather_of_a_run_on_other_inputs_is_refused(tmp_path):
     refused(gather(tmp_path, repo), tmp_path / "figures.csv", "does not hold", INPUT)
 
 
+def drop_bench(repo, name):
+    path = repo / CONFIGS[0]
+    text = path.read_text()
+    start = text.index(f'[[bench]]\nname = "{name}"')
+    end = text.index("\n\n", start) + 2
+    path.write_text(text[:start] + text[end:])
+
+
+def test_gather_reads_the_configuration_of_the_run_commit(tmp_path):
+    repo = repository(tmp_path)
+    first = head(repo)
+    drop_bench(repo, "compare_hbctl")
+    commit(repo, "Configuration without compare_hbctl")
+    fake_run(tmp_path, repo)
+    result = gather(tmp_path, repo, f"signoff run of the gather case on commit {first}")
+    assert result.returncode == 0, result.stderr
+    assert "compare_hbctl,typ_1p20V_25C,tt,1.2,25,arcs,2" in \
+        (tmp_path / "figures.csv").read_text().splitlines()
+
+
+def test_gather_on_a_commit_whose_configuration_lacks_a_bench_is_refused(tmp_path):
+    repo = repository(tmp_path)
+    drop_bench(repo, "compare_hbctl")
+    commit(repo, "Configuration without compare_hbctl")
+    fake_run(tmp_path, repo)
+    refused(gather(tmp_path, repo), tmp_path / "figures.csv", "has no bench compare_hbctl")
+
+
+def test_gather_of_a_configuration_that_the_commit_lacks_is_refused(tmp_path):
+    repo = repository(tmp_path)
+    fake_run(tmp_path, repo)
+    (repo / "signoff").mkdir()
+    shutil.copy(repo / CONFIGS[0], repo / "signoff" / "central.toml")
+    result = run("gather", "--build", str(tmp_path / "build"), "--repo", str(repo),
+                 "--run", f"signoff run of the gather case on commit {head(repo)}",
+                 "--out", str(tmp_path / "figures.csv"))
+    refused(result, tmp_path / "figures.csv", f"commit {head(repo)} holds no signoff/central.toml")
+
+
 def test_gather_of_a_point_without_its_log_is_refused(tmp_path):
     repo = repository(tmp_path)
     spec = fake_run(tmp_path, repo)
