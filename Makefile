@@ -143,3 +143,17 @@ clean:
 .PHONY: block-timing
 block-timing: block
 	$(PYTHON) scripts/block_timing.py
+
+# ===========================================================================
+# Datasheets
+# ===========================================================================
+
+.PHONY: datasheet-figures datasheets
+
+# Figures of a finished sign-off run, named by RUN ("signoff run ... on commit X")
+SIGNOFF_BUILD ?= $(BUILD)
+datasheet-figures:
+	$(PYTHON) scripts/datasheet.py gather --build $(SIGNOFF_BUILD) --run "$(RUN)"
+
+datasheets:
+	$(PYTHON) scripts/datasheet.py pages
