@@ -14,10 +14,13 @@ Two commands build and test the library on a fresh machine. Both install what is
 |---|---|
 | `make` | builds the geometry core, every cell's GDS, LEF and device list, the cells' Liberty and Verilog models, and the routed test block in build/ |
 | `make test` | runs the project's tests (pytest) |
-| `make datasheets` | writes the datasheets of the central cells in doc/datasheets/ from the committed Liberty, statetables, abstracts and sign-off figures, which `make datasheet-figures RUN="signoff run ... on commit X"` gathers from a finished sign-off run |
 
 `make block` places and routes the Release 1 test block (doc/test_block.rst) with
-OpenROAD-flow-scripts and checks that its routed netlist is the structural netlist as written.
+OpenROAD-flow-scripts and checks that its routed netlist is the structural netlist as written,
+and `make block-timing` reports its bundled paths from OpenSTA. `make datasheets` writes the
+datasheets of the central cells in doc/datasheets/ from the committed Liberty, statetables,
+abstracts and sign-off figures, which `make datasheet-figures RUN="signoff run ... on commit
+X"` gathers from a finished sign-off run.
 `make pin-access` runs the pin-access check of section 5 alone, which `make test` also runs.
 `make template` measures the kit cells again and rewrites cells/template.json and
 doc/template.rst. `make lef-update` copies the rebuilt abstracts into lef/, and
