@@ -16,9 +16,31 @@ BLOCK_SOURCE = ROOT / "block" / "test" / "hoshake_test.v"
 BLOCK_ROUTED = ROOT / "build" / "block" / "results" / "ihp-sg13g2" / "test" / "base" / "6_final.v"
 
 
+# Variants of routed_same.v, each one edit away from it
+VARIANTS = {
+    "routed_resized.v":      ("sg13g2_inv_1 u_inv", "sg13g2_inv_2 u_inv"),
+    "routed_swapped.v":      (".A(a),\n    .B(b))", ".A(b),\n    .B(a))"),
+    "routed_assign.v":       ("endmodule", "assign y = n;\nendmodule"),
+    "routed_positional.v":   ("u_inv (.Y(y),", "u_inv (y,"),
+    "routed_no_endmodule.v": ("endmodule", ""),
+}
+
+
 def run_check(source, routed):
     return subprocess.run([sys.executable, str(SCRIPT), str(source), str(routed)],
                           capture_output=True, text=True)
+
+
+@pytest.fixture
+def cases(tmp_path):
+    """Folder of the routed cases: the files of tests/cases and their variants."""
+    for path in CASES.glob("*.v"):
+        (tmp_path / path.name).write_text(path.read_text())
+    same = (CASES / "routed_same.v").read_text()
+    for name, (before, after) in VARIANTS.items():
+        assert same.count(before) == 1, name
+        (tmp_path / name).write_text(same.replace(before, after))
+    return tmp_path
 
 
 # ===========================================================================
@@ -36,8 +58,8 @@ def test_same_netlist_with_fill_passes():
     ("routed_resized.v",  ["u_inv is sg13g2_inv_2, not sg13g2_inv_1"]),
     ("routed_swapped.v",  ["u_nand/A is on b, not a", "u_nand/B is on a, not b"]),
 ])
-def test_changed_netlist_fails(case, expected):
-    result = run_check(SOURCE, CASES / case)
+def test_changed_netlist_fails(cases, case, expected):
+    result = run_check(SOURCE, cases / case)
     assert result.returncode == 1, result.stdout
     for line in expected:
         assert line in result.stdout
@@ -57,8 +79,8 @@ def test_missing_instance_fails_in_both_directions():
     ("routed_no_endmodule.v", "has no endmodule"),
     ("absent.v",              "No such file"),
 ])
-def test_unreadable_netlist_is_an_error(case, reason):
-    result = run_check(SOURCE, CASES / case)
+def test_unreadable_netlist_is_an_error(cases, case, reason):
+    result = run_check(SOURCE, cases / case)
     assert result.returncode == 2, result.stdout
     assert reason in result.stdout
 
