@@ -386,6 +386,8 @@ def gather(build, run, config, out, repo=ROOT):
         raise DatasheetError(f"cannot read the run's report: {error}")
     if not isinstance(report.get("inputs"), dict):
         raise DatasheetError(f"{folder / 'report.json'} records no inputs")
+    if report.get("verdict") not in ("PASS", "OPEN"):
+        raise DatasheetError(f"the run's verdict is {report.get('verdict')}, not PASS or OPEN")
     check_run_inputs(commit, report["inputs"], repo)
     values = read_values(folder / "spec" / "values.csv")
 

@@ -498,7 +498,8 @@ def fake_run(tmp_path, repo):
     shutil.copy(RUN / "values.csv", spec / "values.csv")
     held = subprocess.run(["git", "show", f"HEAD:{INPUT}"], cwd=repo, capture_output=True,
                           check=True).stdout
-    report = {"inputs": {INPUT: hashlib.sha256(held).hexdigest(),
+    report = {"verdict": "PASS",
+              "inputs": {INPUT: hashlib.sha256(held).hexdigest(),
                          "build/gds/hoshake_c2r_1.gds": "0" * 64}}
     (spec.parent / "report.json").write_text(json.dumps(report))
     return spec
@@ -643,6 +644,21 @@ def test_gather_of_a_run_on_other_inputs_is_refused(tmp_path):
     report["inputs"][INPUT] = "f" * 64
     (spec.parent / "report.json").write_text(json.dumps(report))
     refused(gather(tmp_path, repo), tmp_path / "figures.csv", "does not hold", INPUT)
+
+
+@pytest.mark.parametrize("verdict, passes", [
+    ("PASS", True), ("OPEN", True), ("FAIL", False), ("PARTIAL", False), (None, False),
+])
+def test_gather_takes_only_a_whole_run(tmp_path, verdict, passes):
+    repo = repository(tmp_path)
+    spec = fake_run(tmp_path, repo)
+    report = json.loads((spec.parent / "report.json").read_text())
+    report["verdict"] = verdict
+    (spec.parent / "report.json").write_text(json.dumps(report))
+    if passes:
+        assert gather(tmp_path, repo).returncode == 0
+    else:
+        refused(gather(tmp_path, repo), tmp_path / "figures.csv", "verdict")
 
 
 def drop_bench(repo, name):
