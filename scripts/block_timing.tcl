@@ -76,16 +76,31 @@ proc path_delay {end launch} {
   return [format %.6f [expr {$arrived - $launched}]]
 }
 
-proc data_row {hop group bit edge min_max launch arguments} {
+# The one path that the query finds and its delay from the launch, or a
+# nopath line and an empty list
+proc launched_path {label min_max launch arguments} {
   set ends [find_timing_paths -path_delay $min_max {*}$arguments]
-  set label "data $hop $group $bit $edge $min_max"
   if {[llength $ends] != 1} {
     puts "nopath $label"
-    return
+    return {}
   }
   set end [lindex $ends 0]
   set delay [path_delay $end $launch]
-  if {$delay eq "" || ![$end is_path_delay]} {
+  if {$delay eq ""} {
+    puts "nopath $label"
+    return {}
+  }
+  return [list $end $delay]
+}
+
+proc data_row {hop group bit edge min_max launch arguments} {
+  set label "data $hop $group $bit $edge $min_max"
+  set found [launched_path $label $min_max $launch $arguments]
+  if {$found eq {}} {
+    return
+  }
+  lassign $found end delay
+  if {![$end is_path_delay]} {
     puts "nopath $label"
     return
   }
@@ -94,18 +109,12 @@ proc data_row {hop group bit edge min_max launch arguments} {
 }
 
 proc request_row {hop group bit min_max launch arguments} {
-  set ends [find_timing_paths -unconstrained -path_delay $min_max {*}$arguments]
   set label "request $hop $group $bit fall $min_max"
-  if {[llength $ends] != 1} {
-    puts "nopath $label"
+  set found [launched_path $label $min_max $launch [list -unconstrained {*}$arguments]]
+  if {$found eq {}} {
     return
   }
-  set end [lindex $ends 0]
-  set delay [path_delay $end $launch]
-  if {$delay eq ""} {
-    puts "nopath $label"
-    return
-  }
+  lassign $found end delay
   puts "$label launch $launch from [start_point $end] delay $delay"
 }
 
