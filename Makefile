@@ -24,7 +24,7 @@ SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 .PHONY: all setup geometry layout cell-views lef-update liberty liberty-update verilog \
         template test signoff clean
 
-all: setup layout liberty block
+all: setup layout liberty block fifo-netlist
 
 # ===========================================================================
 # Set-up
@@ -135,6 +135,28 @@ $(BLOCK_RESULT)/6_final.odb: $(GDS) $(wildcard lef/*.lef lib/*/*.lib block/test/
 
 clean:
 	rm -rf $(BUILD)
+
+# ===========================================================================
+# Release 2 FIFO-plus-arbiter netlist
+# ===========================================================================
+FIFO_VERILOG := block/fifo/hoshake_fifo.v
+FIFO_NETLIST := $(BUILD)/fifo/hoshake_fifo.spice
+DLYM         := $(foreach cell,hoshake_dlym4_1 hoshake_dlym8_1,cells/$(cell)/$(cell).spice)
+KIT_CELLS    := sg13g2_or2_1 sg13g2_a22oi_1 sg13g2_inv_1 sg13g2_dlhq_1
+KIT_NETLISTS := $(KIT_CELLS:%=$(BUILD)/extracted/%.spice)
+
+.PHONY: fifo-netlist
+fifo-netlist: $(FIFO_NETLIST)
+
+# Kit cells as signoff extracts them from the kit's layout: the copies that it
+# gives every bench that names a kit cell, and ngspice keeps the first
+# definition of a subcircuit, so the block must carry the same ones.
+$(KIT_NETLISTS) &: signoff/central.toml
+	signoff extract signoff/central.toml $(KIT_CELLS) --out $(BUILD)/signoff/extract-kit
+
+$(FIFO_NETLIST): $(FIFO_VERILOG) scripts/block_spice.py scripts/block_netlist.py \
+                 $(NETLISTS) $(KIT_NETLISTS) $(DLYM)
+	$(PYTHON) scripts/block_spice.py $(FIFO_VERILOG) --cells $(NETLISTS) $(DLYM) $(KIT_NETLISTS) --out $@
 
 # ===========================================================================
 # OpenSTA timing of the routed test block

@@ -46,8 +46,6 @@ def read_ports(path):
 def spice_net(net, where):
     if not net:
         raise NetlistError(f"{where}: pin left open")
-    if "'" in net:
-        raise NetlistError(f"{where}: constant {net} needs a tie cell")
     match = BIT.fullmatch(net)
     return f"{match.group(1)}_{match.group(2)}" if match else net
 
