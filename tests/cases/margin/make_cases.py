@@ -25,7 +25,7 @@ TIMING = {
     "select":        80.0,   # grant or client data to stage 1's D
     "dlym4":        130.0,
     "dlym8_rise":   175.0,
-    "dlym8_fall":   170.0,
+    "dlym8_fall":   170.0,   # see below
     "rout":          70.0,   # RIN or AOUT to ROUT and AIN
     "en_fall":       90.0,   # RIN or AOUT to EN falling
     "en_rise":       90.0,
@@ -37,6 +37,10 @@ TIMING = {
     "tail":         500.0,   # run end after the last edge
     "ramp":          20.0,   # 0 to 100 % edge time
 }
+
+# The stalled launch of token 5 is unwaited only if stage 5's reset reaches stage 4's AOUT
+# before token 5 reaches its RIN. Both paths hold two controllers and one dlym8, so with
+# equal edges they tie, and the falling dlym8 is set 5 ps faster to break the tie.
 
 PLAN = {
     "tokens":  [0xFF, 0x00, 0x55, 0xAA, 0x55],
@@ -68,9 +72,9 @@ def columns():
 
 class Block:
     """Arbiter, four hbctl stages with dlhq_1 latches and the client stage
-    as transport delays. Delays are read from timing, where a key may be
-    overridden for one stage, bit or token as (key, stage), (key, stage,
-    bit) or (key, token, bit)."""
+    as transport delays. A delay may be set for one stage or bit, as
+    ("rout", stage), ("d_to_q", stage, bit) or ("select", bit), and
+    client data may come late as ("late_data", token, bit)."""
 
     def __init__(self, plan, timing):
         self.plan = plan
