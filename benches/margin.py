@@ -204,7 +204,6 @@ def check_counts(wave, plan):
         expected += [(f"en{stage}", False, tokens), (f"rin{stage}", True, tokens)]
     for stage in range(1, STAGES):
         expected += [(f"rout{stage}", True, tokens), (f"aout{stage}", True, tokens)]
-    expected.append(("aout5", True, tokens))
     for client in (1, 2):
         expected.append((f"g{client}", True, plan["clients"].count(client)))
 
@@ -258,35 +257,41 @@ def waited(wave, stage, token):
 
 def bit_rows(wave, hop, token, value, launches, receiving, window_end, common, setups, misses):
     rows = []
+    capture = common["capture"]
     for bit in range(BITS):
         launch, kind = launches[bit]
         want = bool((value >> bit) & 1)
-        signal = wave[receiving.format(bit=bit)]
-        crossings = signal.between(launch, window_end)
+        name = receiving.format(bit=bit)
+        signal = wave[name]
+        early = signal.between(launch, capture)
 
         # A bit already at the token's level gets a row only if it still
         # moves after its launch, so that a pulse left by the sender's
         # reopening is timed to its last edge.
-        if signal.level_before(launch) == want and not crossings:
+        if signal.level_before(launch) == want and not early:
             continue
         edge = "rise" if want else "fall"
         where = f"hop {hop} token {token} bit {bit} {edge}"
 
-        if not crossings:
-            misses.append(f"missing crossing: {where}, {receiving.format(bit=bit)} "
-                          f"does not cross after the launch at {launch:.2f} ps")
-            continue
-        arrival, rising = crossings[-1]
-        if rising != want:
-            misses.append(f"missing crossing: {where}, {receiving.format(bit=bit)} "
-                          f"ends the token at the wrong level")
-            continue
+        # Arrival is the last edge before the capture, or the first edge
+        # to the token's level after it, so that the client or the next
+        # token moving the D later is not taken for this token's data.
+        if signal.level_before(capture) == want:
+            arrival = early[-1][0]
+        else:
+            late = [time for time, rising in signal.between(capture, window_end)
+                    if rising == want]
+            if not late:
+                misses.append(f"missing crossing: {where}, {name} does not reach the "
+                              f"token's level after the launch at {launch:.2f} ps")
+                continue
+            arrival = late[0]
 
         setup = setups[edge]
         datapath = arrival - launch + setup
         row = dict(common, bit=bit, edge=edge, kind=kind, launch=launch, arrival=arrival,
                    setup=setup, datapath=datapath, margin=None,
-                   slack=common["capture"] - arrival - setup)
+                   slack=capture - arrival - setup)
         if datapath <= ZERO_PS:
             misses.append(f"datapath time of zero or less: {where}, {datapath:.2f} ps")
         else:
@@ -305,9 +310,13 @@ def entry_rows(wave, plan, setups, end, misses):
         released = wave[f"g{client}"].first_after(grant, rising=False)
         window_end = released if released is not None else end
 
+        # Only client data moving to the token's value count, because a
+        # four-phase client may drop its data on stage 1's AIN, which rises
+        # before EN falls.
         launches = {}
         for bit in range(BITS):
-            data = wave[f"c{client}_d{bit}"].last_before(capture)
+            want = bool((value >> bit) & 1)
+            data = wave[f"c{client}_d{bit}"].last_before(capture, rising=want)
             if data is not None and data > grant:
                 launches[bit] = (data, "data")
             else:
@@ -469,8 +478,12 @@ def evaluate(folder):
         lines.append(f"stage 1's D is at the idle value 0x{plan['idle']:02x} at every grant")
     lines.append("edge directions that never reach a hop:")
     for hop in HOPS:
-        gaps = [f"{edge} on bits {' '.join(str(bit) for bit in never[(hop, edge)])}"
-                for edge in ("rise", "fall") if (hop, edge) in never]
+        gaps = []
+        for edge in ("rise", "fall"):
+            bits = never.get((hop, edge), [])
+            if bits:
+                gaps.append(f"{edge} on bit{'s' if len(bits) > 1 else ''} "
+                            f"{' '.join(str(bit) for bit in bits)}")
         lines.append(f"  {hop:<6}{'; '.join(gaps) if gaps else 'none'}")
     return figures, lines, misses
 

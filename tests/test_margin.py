@@ -164,6 +164,20 @@ def test_idle_returning_select_passes(capsys, tmp_path):
         assert re.search(rf"^  {hop:<6}none$", out, re.MULTILINE)
 
 
+def test_client_data_may_move_after_the_capture(capsys, tmp_path):
+    """A four-phase client may drop its data once stage 1 acknowledges.
+    Stage 1's D then leaves the token 80 ps later, while the grant is
+    still high, and the rows are those of the base case."""
+    events = make_cases.read_events(CASES / "client_data_after_ack" / "events.txt")["signals"]
+    assert events["d1_0"][1][1] == (510.0 + 80.0, False)
+    assert events["g1"][1][1] == (510.0 + 50.0 + 60.0, False)
+
+    base, base_out = passed(capsys, folder_of(tmp_path / "base"))
+    figures, out = passed(capsys, folder_of(tmp_path / "client", "client_data_after_ack"))
+    assert figures == base
+    assert chosen(rows_of(out), hop="entry") == chosen(rows_of(base_out), hop="entry")
+
+
 def test_stalled_launch_switches_the_exit_hop_directly(capsys, tmp_path):
     """R15: stage 4 reopens on token 5 with 0x55 at its D, so stage 5's D
     goes from 0xaa to 0x55 with no idle value between."""
@@ -346,6 +360,18 @@ def test_waited_only_in_either_order():
 ])
 def test_rule_fails_the_point(capsys, tmp_path, case, says):
     refused(capsys, folder_of(tmp_path, case), says)
+
+
+def test_late_arrival_reads_its_slack_before_it_fails(capsys, tmp_path):
+    """Bit 1 of token 4 reaches stage 1's D 50 ps after stage 1 closes.
+    The entry row reads the slack, and the bit then never reaches the
+    later stages."""
+    code, _, printed = run(capsys, folder_of(tmp_path, "slack_late_arrival"))
+    assert code != 0
+    row, = chosen(rows_of(printed.out), hop="entry", token=4, bit=1)
+    assert row["slack"] == pytest.approx(220 - 270 - 100)
+    assert row["kind"] == "data"
+    assert "missing crossing: hop 1_2 token 4 bit 1 rise" in printed.out
 
 
 def test_misses_are_written_to_the_report(capsys, tmp_path):

@@ -188,6 +188,9 @@ class Block:
             token = self.counts[("rout1", 1)]
             client = self.plan["clients"][token - 1]
             self.drive(time + self.timing["client_ack"], f"req{client}", 0)
+            if "client_release" in self.timing:
+                self.put_data(time + self.timing["client_release"], client,
+                              self.plan["idle"], None)
         if name == "aout1" and not self.level["aout1"] and self.sent < len(self.plan["tokens"]):
             token = self.sent + 1
             client = self.plan["clients"][token - 1]
@@ -504,6 +507,18 @@ bit 6 has a datapath time of zero.""",
     "fewer_tokens": {
         "title": "The run stops 100 ps before stage 5 takes the fifth token.",
         "cut": cut_before_last_capture,
+    },
+    "slack_late_arrival": {
+        "title": """
+Client 2 sets bit 1 of token 4 190 ps after its grant, so it reaches stage 1's D 50 ps
+after stage 1 closes, and the capture slack is 220 - 270 - 100 = -150 ps.""",
+        "timing": {("late_data", 4, 1): 300.0},
+    },
+    "client_data_after_ack": {
+        "title": """
+Each client drops its data to 0x00 as stage 1 acknowledges, while its grant is still high,
+so stage 1's D leaves the token after stage 1 has closed. The figures are the base case's.""",
+        "timing": {"client_release": 0.0},
     },
     "no_stalled_launch": {
         "title": """
