@@ -457,7 +457,7 @@ def evaluate(folder):
     figures = []
     if timed:
         worst = min(timed, key=lambda row: row["margin"])
-        least = min(timed, key=lambda row: row["slack"])
+        least = min(rows, key=lambda row: row["slack"])
         lines.append(f"worst margin: {describe(worst)}, {worst['margin']:.3f} %")
         lines.append(f"least capture slack: {describe(least)}, {least['slack']:.2f} ps")
         figures += [("worst_margin_pct", worst["margin"]),
@@ -465,7 +465,7 @@ def evaluate(folder):
     else:
         misses.append("no timed row")
     if found:
-        skew, stage, token = max(found)
+        skew, stage, token = max(found, key=lambda item: item[0])
         lines.append(f"greatest request-to-acknowledge skew: stage {stage} token {token}, "
                      f"{skew:.2f} ps")
         figures.append(("req_ack_skew_ps", skew))
