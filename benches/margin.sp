@@ -206,7 +206,8 @@ tran $tstep $&tstop 0 $tmax
 let supply = v(vdd)[0]
 echo supply = $&supply
 let points = length(time)
-echo margin_run time_points $&points stop $&time[points - 1]
+let last = time[points - 1]
+echo margin_run time_points $&points stop $&last
 
 * Columns under the names that the report reads
 let g1 = v(xfifo.g1)
