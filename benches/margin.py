@@ -219,20 +219,6 @@ def check_counts(wave, plan):
     return misses
 
 
-def check_stall(wave, plan):
-    """The receiver held its acknowledge of the stall token until the next
-    token's request reached stage 5."""
-    stall = plan["stall"]
-    release = wave["aout5"].nth(False, stall)
-    arrival = wave["rin5"].nth(True, stall + 1)
-    if release is None:
-        return [f"missing crossing: aout5 never falls after token {stall}"]
-    if release < arrival:
-        return [f"the receiver did not hold token {stall}: aout5 falls at {release:.2f} ps, "
-                f"before rin5 rises for token {stall + 1} at {arrival:.2f} ps"]
-    return []
-
-
 def idle_select(wave, plan):
     """Tokens whose grant finds stage 1's D away from the stated idle value."""
     found = []
@@ -384,6 +370,21 @@ def skews(wave, plan):
     return found, misses
 
 
+def stalled_switches(rows):
+    """Hops and tokens whose stalled, unwaited rows both rise and fall, as
+    a direct switch from one token's value to the next does."""
+    found = []
+    for hop in HOPS:
+        for token in sorted({row["token"] for row in rows if row["hop"] == hop}):
+            chosen = [row for row in rows if row["hop"] == hop and row["token"] == token
+                      and row["kind"] == "stalled" and not row["waited"]]
+            bits = {edge: [row["bit"] for row in chosen if row["edge"] == edge]
+                    for edge in ("rise", "fall")}
+            if bits["rise"] and bits["fall"]:
+                found.append((hop, token, bits))
+    return found
+
+
 def coverage(rows, misses):
     """Edge directions that never reach a hop, and those reaching it only
     in waited rows."""
@@ -439,15 +440,16 @@ def evaluate(folder):
     misses = check_counts(wave, plan)
     if misses:
         return [], lines, misses
-    misses += check_stall(wave, plan)
 
     rows = entry_rows(wave, plan, setups, end, misses)
     rows += latch_rows(wave, plan, setups, start, end, misses)
     rows.sort(key=lambda row: (HOPS.index(row["hop"]), row["token"], row["bit"]))
     lines += table(rows)
 
-    if not any(row["kind"] == "stalled" for row in rows):
-        misses.append("no stalled launch: no row is launched by a sending EN rising")
+    switches = stalled_switches(rows)
+    if not switches:
+        misses.append("no stalled launch: no hop and token has stalled, unwaited rows "
+                      "that both rise and fall")
     never = coverage(rows, misses)
     found, skew_misses = skews(wave, plan)
     misses += skew_misses
@@ -469,6 +471,11 @@ def evaluate(folder):
         lines.append(f"greatest request-to-acknowledge skew: stage {stage} token {token}, "
                      f"{skew:.2f} ps")
         figures.append(("req_ack_skew_ps", skew))
+
+    for hop, token, bits in switches:
+        lines.append(f"stalled launch: hop {hop} token {token}, rise on bits "
+                     f"{' '.join(map(str, bits['rise']))}, fall on bits "
+                     f"{' '.join(map(str, bits['fall']))}")
 
     away = idle_select(wave, plan)
     if away:

@@ -147,11 +147,11 @@ def test_report_file_holds_the_printed_table(capsys, tmp_path):
 def test_idle_returning_select_passes(capsys, tmp_path):
     """B4: the select is back at 0x00 before every grant, so token 2 (0x00)
     has no entry row and no entry row falls. D1 falls back to idle at
-    700 ps, before the second grant at 1230 ps, so timing token 2's entry
+    700 ps, before the second grant at 1235 ps, so timing token 2's entry
     from the previous token would find no falling crossing."""
     events = make_cases.read_events(CASES / "base" / "events.txt")["signals"]
     assert events["d1_0"][1][1] == (700.0, False)
-    assert events["g2"][1][0] == (1230.0, True)
+    assert events["g2"][1][0] == (1235.0, True)
 
     figures, out = passed(capsys, folder_of(tmp_path))
     entry = chosen(rows_of(out), hop="entry")
@@ -178,16 +178,22 @@ def test_client_data_may_move_after_the_capture(capsys, tmp_path):
     assert chosen(rows_of(out), hop="entry") == chosen(rows_of(base_out), hop="entry")
 
 
-def test_stalled_launch_switches_the_exit_hop_directly(capsys, tmp_path):
-    """R15: stage 4 reopens on token 5 with 0x55 at its D, so stage 5's D
-    goes from 0xaa to 0x55 with no idle value between."""
+def test_stalled_launch_switches_directly(capsys, tmp_path):
+    """R15: token 4 waits in stage 3 with 0x55 at its D. Stage 3 reopens on
+    token 5 and stage 4's D goes from 0xaa to 0x55 with no idle value
+    between, and stage 4 does the same to stage 5's D."""
     _, out = passed(capsys, folder_of(tmp_path))
-    rows = chosen(rows_of(out), hop="exit", token=5)
-    assert [(row["bit"], row["edge"]) for row in rows] == \
-        [(bit, "rise" if bit % 2 == 0 else "fall") for bit in range(8)]
-    assert all(row["kind"] == "stalled" and not row["waited"] for row in rows)
-    assert {row["datapath"] for row in rows if row["edge"] == "rise"} == {190 + 100}
-    assert {row["datapath"] for row in rows if row["edge"] == "fall"} == {190 + 50}
+    for hop in ("3_4", "exit"):
+        rows = chosen(rows_of(out), hop=hop, token=5)
+        assert [(row["bit"], row["edge"]) for row in rows] == \
+            [(bit, "rise" if bit % 2 == 0 else "fall") for bit in range(8)]
+        assert all(row["kind"] == "stalled" and not row["waited"] for row in rows)
+        assert {row["datapath"] for row in rows if row["edge"] == "rise"} == {190 + 100}
+        assert {row["datapath"] for row in rows if row["edge"] == "fall"} == {190 + 50}
+        assert {row["request"] for row in rows} == {335}
+        assert f"stalled launch: hop {hop} token 5, rise on bits 0 2 4 6, " \
+            "fall on bits 1 3 5 7" in out
+    assert len(re.findall(r"^stalled launch: ", out, re.MULTILINE)) == 2
 
 
 # ---------------------------------------------------------------------------
@@ -258,27 +264,35 @@ def test_b6_each_edge_with_its_own_setup(capsys, tmp_path):
 def test_b7_coupling_on_the_stalled_launch(capsys, tmp_path):
     figures, out = passed(capsys, folder_of(tmp_path, "b7_coupling"))
     assert figures["worst_margin_pct"] == pytest.approx(330 / 310 * 100 - 100, abs=1e-6)
-    assert "worst margin: hop exit token 5 bit 0 rise" in out
-    rows = chosen(rows_of(out), hop="exit", token=5, edge="rise")
-    assert all(row["kind"] == "stalled" and not row["waited"] for row in rows)
+    assert "worst margin: hop 3_4 token 5 bit 0 rise" in out
+    for hop in ("3_4", "exit"):
+        rows = chosen(rows_of(out), hop=hop, token=5, edge="rise")
+        assert len(rows) == 4
+        assert all(row["kind"] == "stalled" and not row["waited"] for row in rows)
+        assert {row["datapath"] for row in rows} == {190 + 20 + 100}
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "the stalled launch's row is waited when dlym8 falls 10 ps slower than it rises, because "
-    "the two paths to stage 4's RIN and AOUT have the same gates; its request then holds the "
-    "wait, and the coupled path reads 9.68 % where its true margin is 6.45 %"))
+    "a waited direct switch has a request that holds the wait and the AOUT inverter, so the "
+    "coupled path reads 11.29 % at the exit and 16.13 % at hop 3_4 where its true margin is "
+    "6.45 %. The point now fails on the stalled-launch rule, but the report never gives the "
+    "true figure."))
 def test_b7_coupling_behind_a_waited_stalled_launch(capsys, tmp_path):
     figures, _ = passed(capsys, folder_of(tmp_path, "b7_coupling_waited"))
     assert figures["worst_margin_pct"] == pytest.approx(330 / 310 * 100 - 100, abs=0.01)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "with the stall on the fourth token no D switches from one token to the next, but each "
-    "sender's reopening passes the idle value to the next token's idle bits, and those rows "
-    "are stalled launches by the method's definition, so the run passes the stalled-launch "
-    "rule"))
 def test_r15_stall_on_the_fourth_token_fails(capsys, tmp_path):
-    refused(capsys, folder_of(tmp_path, "r15_stall_fourth"), "no stalled launch")
+    """The fifth token passes the open stages 3 and 4, so its rises are
+    transparent launches, and the stalled rows are idle returns that only
+    fall."""
+    folder = folder_of(tmp_path, "r15_stall_fourth")
+    refused(capsys, folder, "no stalled launch")
+    rows = rows_of((folder / "margin_report.txt").read_text())
+    stalled = [row for row in rows if row["kind"] == "stalled"]
+    assert stalled and {row["edge"] for row in stalled} == {"fall"}
+    assert {row["kind"] for row in chosen(rows, hop="exit", token=5, edge="rise")} == \
+        {"transparent"}
 
 
 # ---------------------------------------------------------------------------
@@ -353,7 +367,7 @@ def test_waited_only_in_either_order():
     ("zero_datapath",     "datapath time of zero or less: hop 2_3 token 1 bit 6 rise"),
     ("fewer_tokens",      "missing crossing: en5 falls 4 times, the plan has 5"),
     ("no_stalled_launch", "no stalled launch"),
-    ("no_hold",           "the receiver did not hold token 3"),
+    ("no_hold",           "no stalled launch"),
     ("b5_waited_falls",   "waited rows only: hop exit bit 1 fall"),
     ("b2_no_entry",       "has no column g1, g2"),
     ("b2_no_grant",       "missing crossing: g2 rises 0 times, the plan has 2"),
@@ -378,7 +392,8 @@ def test_misses_are_written_to_the_report(capsys, tmp_path):
     folder = folder_of(tmp_path, "b5_waited_falls")
     run(capsys, folder)
     written = (folder / "margin_report.txt").read_text()
-    assert "misses:\n  waited rows only: hop 3_4 bit 0 fall" in written
+    misses = written.split("misses:\n", 1)[1].splitlines()
+    assert "  waited rows only: hop 3_4 bit 0 fall (tokens 2 4)" in misses
     assert "worst_margin_pct" not in written
 
 

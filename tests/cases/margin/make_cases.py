@@ -29,18 +29,21 @@ TIMING = {
     "rout":          70.0,   # RIN or AOUT to ROUT and AIN
     "en_fall":       90.0,   # RIN or AOUT to EN falling
     "en_rise":       90.0,
+    "aout_inverter": 10.0,   # added to both when AOUT is the input that fires
     "d_to_q":       200.0,
     "en_to_q":      190.0,
     "coupling":       0.0,   # added to a Q edge whose neighbour switches the other way
     "receiver":     100.0,   # ROUT of stage 5 to its AOUT, both edges
-    "hold":        1500.0,   # stall token's AOUT held past its ROUT falling
+    "hold":        1000.0,   # stage 1's ROUT on the last token to the stall's AOUT rising
     "tail":         500.0,   # run end after the last edge
     "ramp":          20.0,   # 0 to 100 % edge time
 }
 
-# The stalled launch of token 5 is unwaited only if stage 5's reset reaches stage 4's AOUT
-# before token 5 reaches its RIN. Both paths hold two controllers and one dlym8, so with
-# equal edges they tie, and the falling dlym8 is set 5 ps faster to break the tie.
+# Token 5 switches the D of stages 4 and 5 directly, and stages 3 and 4 fire for it on RIN
+# rising only if the client stage's reset reaches their AOUT first. Both races pass equal
+# counts of controllers and dlym8, so they are decided by the AOUT inverter, which token 5's
+# path passes once more, and by the falling dlym8, set 5 ps faster than the rising one.
+# Token 5's RIN then rises 15 ps after AOUT falls at stage 3 and 20 ps after at stage 4.
 
 PLAN = {
     "tokens":  [0xFF, 0x00, 0x55, 0xAA, 0x55],
@@ -74,7 +77,8 @@ class Block:
     """Arbiter, four hbctl stages with dlhq_1 latches and the client stage
     as transport delays. A delay may be set for one stage or bit, as
     ("rout", stage), ("d_to_q", stage, bit) or ("select", bit), and
-    client data may come late as ("late_data", token, bit)."""
+    client data may come late as ("late_data", token, bit). A hold of
+    None gives a receiver that never withholds its acknowledge."""
 
     def __init__(self, plan, timing):
         self.plan = plan
@@ -109,13 +113,15 @@ class Block:
         self.listen(["rout1", "aout1"], self.client)
         for stage in range(1, STAGES + 1):
             self.listen([f"rin{stage}", f"aout{stage}"],
-                        lambda time, name, stage=stage: self.controller(time, stage))
+                        lambda time, name, stage=stage: self.controller(time, name, stage))
             if stage <= HOPS:
                 self.listen([f"rout{stage}"],
                             lambda time, name, stage=stage: self.dlym8(time, stage))
                 self.listen([f"en{stage}"] + [f"d{stage}_{bit}" for bit in range(BITS)],
                             lambda time, name, stage=stage: self.latch(time, name, stage))
-        self.listen(["rout5"], self.receiver)
+        self.listen(["rout1", "rout5"], self.receiver)
+        self.released = None
+        self.withheld = None
 
     def delay(self, key, *where):
         for length in range(len(where), 0, -1):
@@ -200,7 +206,7 @@ class Block:
             self.sent = token
 
     # Stages
-    def controller(self, time, stage):
+    def controller(self, time, name, stage):
         request, acknowledge = self.level[f"rin{stage}"], self.level[f"aout{stage}"]
         if request and not acknowledge:
             state = 1
@@ -211,6 +217,8 @@ class Block:
         if state == self.state[stage]:
             return
         self.state[stage] = state
+        if name.startswith("aout"):
+            time += self.delay("aout_inverter", stage)
         output = time + self.delay("rout", stage)
         self.drive(output, f"rout{stage}", state)
         if stage > 1:
@@ -241,11 +249,26 @@ class Block:
             self.drive(time + delay, f"d{stage + 1}_{bit}", value)
 
     def receiver(self, time, name):
+        hold = self.timing["hold"]
+        last = len(self.plan["tokens"])
+
+        # Release once stage 1 takes the last token
+        if name == "rout1":
+            if hold is not None and self.level["rout1"] and self.counts[("rout1", 1)] == last:
+                self.released = time + hold
+                if self.withheld is not None:
+                    self.drive(max(self.withheld, self.released), "aout5", 1)
+            return
+
+        # Only the stall token's rising acknowledge waits for the release
         value = self.level["rout5"]
-        delay = self.timing["receiver"]
-        if not value and self.counts[("rout5", 0)] == self.plan["stall"]:
-            delay += self.timing["hold"]
-        self.drive(time + delay, "aout5", value)
+        at = time + self.timing["receiver"]
+        if value and hold is not None and self.counts[("rout5", 1)] == self.plan["stall"]:
+            if self.released is None:
+                self.withheld = at
+                return
+            at = max(at, self.released)
+        self.drive(at, "aout5", value)
 
 
 def simulate(plan=None, timing=None):
@@ -382,8 +405,10 @@ CASES = {
 Healthy block on the plan's tt 1.2 V budget. A hop's request is 70 ps ROUT, 175 ps dlym8
 and 90 ps EN falling, 335 ps, against 200 ps D to Q and 100 ps setup (11.67 %). The entry
 request is 130 ps dlym4 and 90 ps, 220 ps, against an 80 ps select and 100 ps (22.2 %).
-The select returns to 0x00 between tokens. The receiver holds its acknowledge of token 3,
-so the fifth token switches stage 5's D from 0xaa to 0x55 when stage 4 reopens.""",
+The select returns to 0x00 between tokens. The receiver withholds its acknowledge of
+token 3 until 1000 ps after stage 1 takes token 5, so token 4 waits in stage 3 with 0x55 at
+its D. Stage 3 then reopens and switches stage 4's D from 0xaa to 0x55, and stage 4 does
+the same to stage 5's D.""",
     },
     "r1_ripple": {
         "title": """
@@ -426,17 +451,18 @@ then reads 24 %, as one falling setup for every bit would.""",
     },
     "b7_coupling": {
         "title": """
-B7. Every hop request is 330 ps (170 ps dlym8). When stage 4 reopens on token 5 its Q
-switches from 0xaa to 0x55, and each bit's opposite-switching neighbours add 20 ps to its
+B7. Every hop request is 330 ps (170 ps dlym8). When stages 3 and 4 reopen on token 5 their
+Q switch from 0xaa to 0x55, and each bit's opposite-switching neighbours add 20 ps to its
 190 ps EN to Q. The rising bits read 330 / 310 - 1 = 6.45 %, where 290 ps would read 13.8 %.""",
         "timing": {"dlym8_rise": 170.0, "coupling": 20.0},
     },
     "b7_coupling_waited": {
         "title": """
-B7 as above with dlym8 falling 10 ps slower than it rises (180 ps). Stage 4's controller
-then fires for token 5 on AOUT falling, so the stalled launch is a waited row whose request
-holds the 10 ps wait and reads 340 / 310 - 1 = 9.68 %, not the true 6.45 %.""",
-        "timing": {"dlym8_rise": 170.0, "coupling": 20.0, "dlym8_fall": 180.0},
+B7 as above with dlym8 falling 15 ps slower than it rises (185 ps). Stages 3 and 4 then
+fire for token 5 on AOUT falling, 5 ps after its RIN, so both direct switches are waited
+rows whose requests hold the wait and the 10 ps AOUT inverter. The exit hop reads
+345 / 310 - 1 = 11.29 % and hop 3_4 reads 360 / 310 - 1 = 16.13 %, not the true 6.45 %.""",
+        "timing": {"dlym8_rise": 170.0, "coupling": 20.0, "dlym8_fall": 185.0},
     },
     "margin_9p99": {
         "title": "Every hop request 329.97 ps against a 300 ps datapath, 9.99 %.",
@@ -483,15 +509,16 @@ Entry request 106.2 + 90 ps against 180 ps (9.0 %), exit request 70 + 164 + 90 p
     },
     "skew_stage1": {
         "title": """
-Stage 2 acknowledges 90 ps after its RIN and stage 5 80 ps, so the skew of stage 1 is
-175 + 90 = 265 ps and that of stage 4 is 255 ps.""",
-        "timing": {("rout", 2): 90.0, ("rout", 5): 80.0},
+Stage 2 acknowledges 90 ps after its RIN and stage 4's dlym8 is 190 ps, so the skew of
+stage 1 is 175 + 90 = 265 ps and that of stage 4 is 190 + 70 = 260 ps.""",
+        "timing": {("rout", 2): 90.0, ("dlym8_rise", 4): 190.0},
     },
     "skew_stage4": {
         "title": """
-Stage 2 acknowledges 80 ps after its RIN and stage 5 90 ps, so the skew of stage 1 is
-255 ps and that of stage 4 is 265 ps.""",
-        "timing": {("rout", 2): 80.0, ("rout", 5): 90.0},
+Stage 2 acknowledges 85 ps after its RIN and stage 4's dlym8 is 195 ps, so the skew of
+stage 1 is 260 ps and that of stage 4 is 265 ps. Token 5 still reaches stage 3's RIN 5 ps
+after its AOUT falls, because stage 2's ROUT lies on its path too.""",
+        "timing": {("rout", 2): 85.0, ("dlym8_rise", 4): 195.0},
     },
     "missing_crossing": {
         "title": "Stage 2's latch bit 5 never follows its D, so stage 3's D bit 5 never rises.",
@@ -528,15 +555,16 @@ stalled launch.""",
     },
     "r15_stall_fourth": {
         "title": """
-R15. The receiver holds its acknowledge of the fourth token, so the fifth passes stage 4
-while it is open and no D switches from one token to the next under a request.""",
+R15. The receiver withholds its acknowledge of the fourth token. Stage 3 reopens on the
+idle value before the fifth token reaches it, and the fifth then passes the open stages 3
+and 4 to stage 5's D. Every stalled launch is an idle return, which only falls.""",
         "plan": {"stall": 4},
     },
     "no_hold": {
         "title": """
-The receiver acknowledges token 3 like every other, so token 4 never waits at stage 5 and
-the plan's stall is not in the run.""",
-        "timing": {"hold": 0.0},
+The receiver acknowledges token 3 like every other, so no token waits behind the client
+stage and every stage reopens on the idle value.""",
+        "timing": {"hold": None},
     },
     "b5_waited_falls": {
         "title": """
