@@ -196,6 +196,35 @@ def test_stalled_launch_switches_directly(capsys, tmp_path):
     assert len(re.findall(r"^stalled launch: ", out, re.MULTILINE)) == 2
 
 
+def test_receiver_withholds_the_third_acknowledge(capsys, tmp_path):
+    """The base events follow the deck's receiver. Its acknowledge of
+    token 3 rises 1000 ps after stage 1 takes token 5, and token 4 waits
+    in stage 3 until then, while stage 4 is open and stage 3's D holds
+    0x55."""
+    events = make_cases.read_events(CASES / "base" / "events.txt")["signals"]
+    rises = {name: [time for time, rising in events[name][1] if rising]
+             for name in ("rout1", "rout5", "aout5", "en4")}
+    falls = {name: [time for time, rising in events[name][1] if not rising]
+             for name in ("en3", "en4", "en5")}
+    assert rises["aout5"][2] == rises["rout1"][4] + 1000
+    assert rises["aout5"][2] > rises["rout5"][2] + 100
+    assert falls["en3"][3] < rises["rout1"][4] < falls["en4"][3]
+    assert rises["en4"][2] < falls["en3"][3]
+
+    def value(stage, time):
+        found = 0
+        for bit in range(8):
+            start, edges = events[f"d{stage}_{bit}"]
+            level = ([rising for moment, rising in edges if moment < time] or [start])[-1]
+            found |= level << bit
+        return found
+
+    release = rises["aout5"][2]
+    assert (value(3, release), value(4, release), value(5, release)) == (0x55, 0xAA, 0xAA)
+    assert [rises["aout5"][index] - rises["rout5"][index] for index in (0, 1, 3, 4)] == \
+        [100] * 4
+
+
 # ---------------------------------------------------------------------------
 # Review cases
 # ---------------------------------------------------------------------------
@@ -272,6 +301,22 @@ def test_b7_coupling_on_the_stalled_launch(capsys, tmp_path):
         assert {row["datapath"] for row in rows} == {190 + 20 + 100}
 
 
+def test_b7_coupling_behind_waited_stalled_launches_fails(capsys, tmp_path):
+    """Both direct switches are waited, so their requests hold the wait and
+    the coupled rows read 16.13 % and 11.29 %. The point fails only on the
+    stalled-launch rule."""
+    folder = folder_of(tmp_path, "b7_coupling_waited")
+    refused(capsys, folder, "no stalled launch")
+    rows = rows_of((folder / "margin_report.txt").read_text())
+    for hop, request in (("3_4", 360), ("exit", 345)):
+        chosen_rows = chosen(rows, hop=hop, token=5, edge="rise")
+        assert len(chosen_rows) == 4
+        for row in chosen_rows:
+            assert row["kind"] == "stalled" and row["waited"]
+            assert row["request"] == pytest.approx(request)
+            assert row["margin"] == pytest.approx(request / 310 * 100 - 100, abs=1e-3)
+
+
 @pytest.mark.xfail(strict=True, reason=(
     "a waited direct switch has a request that holds the wait and the AOUT inverter, so the "
     "coupled path reads 11.29 % at the exit and 16.13 % at hop 3_4 where its true margin is "
@@ -293,6 +338,47 @@ def test_r15_stall_on_the_fourth_token_fails(capsys, tmp_path):
     assert stalled and {row["edge"] for row in stalled} == {"fall"}
     assert {row["kind"] for row in chosen(rows, hop="exit", token=5, edge="rise")} == \
         {"transparent"}
+
+
+def test_idle_returns_alone_fail(capsys, tmp_path):
+    """Without the stall every stage reopens on the idle value. Token 5
+    still reaches stage 5's D with rows both ways, but its rises are
+    transparent, so the run holds no direct switch."""
+    folder = folder_of(tmp_path, "no_hold")
+    refused(capsys, folder, "no stalled launch")
+    rows = rows_of((folder / "margin_report.txt").read_text())
+    stalled = [row for row in rows if row["kind"] == "stalled" and not row["waited"]]
+    assert stalled and {row["edge"] for row in stalled} == {"fall"}
+    assert {row["edge"] for row in chosen(rows, hop="exit", token=5)} == {"rise", "fall"}
+
+
+def stalled_row(hop, token, bit, edge, kind="stalled", waited=False):
+    return {"hop": hop, "token": token, "bit": bit, "edge": edge, "kind": kind,
+            "waited": waited}
+
+
+@pytest.mark.parametrize("rows, found", [
+    ([stalled_row("3_4", 5, 0, "rise"), stalled_row("3_4", 5, 1, "fall")],
+     [("3_4", 5, {"rise": [0], "fall": [1]})]),
+    ([stalled_row("3_4", 5, 1, "fall"), stalled_row("3_4", 5, 0, "rise")],
+     [("3_4", 5, {"rise": [0], "fall": [1]})]),
+    ([stalled_row("exit", 5, 0, "rise"), stalled_row("exit", 5, 1, "fall"),
+      stalled_row("1_2", 2, 3, "rise"), stalled_row("1_2", 2, 4, "fall")],
+     [("1_2", 2, {"rise": [3], "fall": [4]}), ("exit", 5, {"rise": [0], "fall": [1]})]),
+    ([stalled_row("3_4", 5, 0, "fall"), stalled_row("3_4", 5, 1, "fall")], []),
+    ([stalled_row("3_4", 5, 0, "rise"), stalled_row("3_4", 5, 1, "fall", waited=True)], []),
+    ([stalled_row("3_4", 5, 0, "rise", waited=True), stalled_row("3_4", 5, 1, "fall")], []),
+    ([stalled_row("3_4", 5, 0, "rise", kind="transparent"), stalled_row("3_4", 5, 1, "fall")],
+     []),
+    ([stalled_row("3_4", 5, 0, "rise"), stalled_row("3_4", 4, 1, "fall")], []),
+    ([stalled_row("3_4", 5, 0, "rise"), stalled_row("exit", 5, 1, "fall")], []),
+    ([], []),
+])
+def test_stalled_switch_needs_both_edges(rows, found):
+    """One stalled, unwaited rise and fall in one hop and token is just
+    enough; a waited or transparent edge, or an edge of another token or
+    hop, is not."""
+    assert margin.stalled_switches(rows) == found
 
 
 # ---------------------------------------------------------------------------
