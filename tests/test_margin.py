@@ -196,7 +196,7 @@ def test_stalled_launch_switches_directly(capsys, tmp_path):
     assert len(re.findall(r"^stalled launch: ", out, re.MULTILINE)) == 2
 
 
-def test_receiver_withholds_the_third_acknowledge(capsys, tmp_path):
+def test_receiver_withholds_the_third_acknowledge():
     """The base events follow the deck's receiver. Its acknowledge of
     token 3 rises 1000 ps after stage 1 takes token 5, and token 4 waits
     in stage 3 until then, while stage 4 is open and stage 3's D holds
@@ -370,14 +370,16 @@ def stalled_row(hop, token, bit, edge, kind="stalled", waited=False):
     ([stalled_row("3_4", 5, 0, "rise", waited=True), stalled_row("3_4", 5, 1, "fall")], []),
     ([stalled_row("3_4", 5, 0, "rise", kind="transparent"), stalled_row("3_4", 5, 1, "fall")],
      []),
+    ([stalled_row("3_4", 5, 0, "rise"), stalled_row("3_4", 5, 1, "fall", kind="transparent")],
+     []),
     ([stalled_row("3_4", 5, 0, "rise"), stalled_row("3_4", 4, 1, "fall")], []),
     ([stalled_row("3_4", 5, 0, "rise"), stalled_row("exit", 5, 1, "fall")], []),
     ([], []),
 ])
 def test_stalled_switch_needs_both_edges(rows, found):
-    """One stalled, unwaited rise and fall in one hop and token is just
-    enough; a waited or transparent edge, or an edge of another token or
-    hop, is not."""
+    """One stalled, unwaited rise and fall in one hop and token are just
+    enough. A waited or transparent edge, or an edge of another token or
+    hop, does not count."""
     assert margin.stalled_switches(rows) == found
 
 
