@@ -3,13 +3,11 @@
 * Five tokens pass the block after a reset at 0x00: 0xFF, 0x00, 0x55, 0xAA,
 * 0x55 from clients 1, 2, 1, 2, 1. The clients and the receiver are
 * behavioural and paced by events of the block, so the run keeps its order of
-* events at every supply and corner. Their edges take tedge, a few expected
-* gate delays, which the setup search measures first.
-
-.include $ROOT/benches/latch_setup.inc
+* events at every supply and corner. Their edges take tedge, the D-to-Q delay
+* of the kit latch, which the setup search measures first.
 
 * Set again by the control block below
-.param tedge = 50p
+.param tedge = 1n
 .param twait = {10 * tedge}
 
 * Conditions are exactly 0 below 40 % and 1 above 60 % of the supply
