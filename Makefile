@@ -99,7 +99,7 @@ template:
 # Tests and sign-off
 # ===========================================================================
 
-test: setup layout block
+test: setup layout block fifo-netlist
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
