@@ -6,6 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 
 PYTHON   ?= python3
 CELLS    ?= hoshake_c2r_1 hoshake_ac2p_1 hoshake_mutex2_1 hoshake_hbctl_1
+TEST_CELLS := hoshake_vthn
 BUILD    := build
 GEN      := $(BUILD)/geometry/hoshake-gen
 TEMPLATE := cells/template.json
@@ -20,6 +21,11 @@ NETLISTS := $(CELLS:%=$(BUILD)/extracted/%.spice)
 LIBERTY  := $(foreach corner,$(CORNERS),$(CELLS:%=$(BUILD)/lib/$(corner)/%.lib))
 MODELS   := $(foreach cell,$(CELLS),$(BUILD)/cells/$(cell)/$(cell).v)
 SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
+
+# Test structures are drawn like the cells but never characterised or placed
+TEST_GDS     := $(TEST_CELLS:%=$(BUILD)/gds/%.gds)
+TEST_LEF     := $(TEST_CELLS:%=$(BUILD)/lef/%.lef)
+TEST_DEVICES := $(TEST_CELLS:%=$(BUILD)/devices/%.txt)
 
 .PHONY: all setup geometry layout cell-views lef-update liberty liberty-update verilog \
         template test signoff clean
@@ -43,7 +49,7 @@ $(GEN): geometry/CMakeLists.txt $(wildcard geometry/src/*.cpp geometry/src/*.hpp
 	cmake -S geometry -B $(BUILD)/geometry -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(BUILD)/geometry -j
 
-layout: $(GDS) $(LEF) $(DEVICES)
+layout: $(GDS) $(LEF) $(DEVICES) $(TEST_GDS) $(TEST_LEF) $(TEST_DEVICES)
 
 generate = $(GEN) --recipe cells/$(1)/$(1).recipe --template $(TEMPLATE) \
   --gds $(BUILD)/gds/$(1).gds --lef $(BUILD)/lef/$(1).lef --devices $(BUILD)/devices/$(1).txt
@@ -58,8 +64,8 @@ cell-views:
 	$(call generate,$(CELL))
 
 # Committed abstracts are refreshed from the build, and [[rebuilt]] holds them equal.
-lef-update: $(LEF)
-	cp $(LEF) lef/
+lef-update: $(LEF) $(TEST_LEF)
+	cp $(LEF) $(TEST_LEF) lef/
 
 # ===========================================================================
 # Extraction, characterisation and Verilog models
