@@ -1,24 +1,25 @@
 * threshold.sp    Threshold of sg13_lv_nmos by two fixed definitions
 *
-* One sg13_lv_nmos, W/L 1/0.13 um, source and bulk at 0, drain at Vds = 50 mV,
-* with Vgs swept from 0 to 1.2 V in 1 mV steps. The window and step do not
-* follow the supply, so every corner is read on the same grid. The sweep is
-* saved for threshold.py, which computes both thresholds again with numpy.
+* The drawn test structure hoshake_vthn, one sg13_lv_nmos of W/L 1/0.13 um as
+* two 0.50 um fingers, with source and bulk at 0, drain at Vds = 50 mV and
+* Vgs swept from 0 to 1.2 V in 1 mV steps. The window and step do not follow
+* the supply, so every corner is read on the same grid. The sweep is saved for
+* threshold.py, which computes both thresholds again with numpy.
 
 * ===========================================================================
 * Device
 * ===========================================================================
 * Set again by the control block below
-.param width  = 1u
-.param length = 0.13u
-.param vds    = 50m
+.param vds = 50m
 
-Vd d 0 {vds}
-Vg g 0 0
-XM d g 0 0 sg13_lv_nmos w={width} l={length}
+Vdd vdd 0 {vdd}
+Vd  d   0 {vds}
+Vg  g   0 0
+Xdut d g vdd 0 hoshake_vthn
 
 .control
-* Plan
+* Plan. Width and length name the cell's own device and set only the
+* criterion current and the plan line.
 set width  = 1e-6
 set length = 0.13e-6
 set vds    = 0.05
@@ -26,8 +27,6 @@ set start  = 0
 set stop   = 1.2
 set step   = 1e-3
 set sweep  = threshold_sweep.txt
-alterparam width = $width
-alterparam length = $length
 alterparam vds = $vds
 reset
 echo threshold_plan width $width length $length vds $vds start $start stop $stop step $step file $sweep

@@ -23,16 +23,25 @@ LIMITS  = ROOT / "signoff" / "fifo.limits.toml"
 SWEEP   = "threshold_sweep.txt"
 LOG     = "deck_output.txt"
 
-# The tt_25C deck output and sweep of this deck on the kit's models, from one
-# `signoff sim` in a scratch copy of the project whose deck also held an
-# empty stand-in of hoshake_fifo, because signoff runs no deck without a cell
-FIXTURE = ROOT / "tests" / "fixtures" / "threshold" / "tt_25C"
+# The tt_25C deck output and sweep of one bare 1.00 um sg13_lv_nmos on the
+# kit's models, from one `signoff sim` of this deck as it stood before it held
+# the test structure, in a scratch copy of the project whose deck also held an
+# empty stand-in of hoshake_fifo. The plan's thresholds and the review's
+# definition errors are figures of that device, so the fixture keeps it. The
+# structure's two 0.50 um fingers read about 11 mV (gm) and 6 mV (cc) higher
+# at tt 25 C.
+FIXTURE   = ROOT / "tests" / "fixtures" / "threshold" / "tt_25C"
+STRUCTURE = ROOT / "cells" / "hoshake_vthn" / "hoshake_vthn.spice"
 
 # Thresholds at tt 25 C given by the plan, and the review's four definition errors
 PLAN_GM, PLAN_CC, PLAN_SLACK = 0.548, 0.453, 5e-3
 REVIEW_SLACK = 1.0
 FIGURES = {"gm_agreement_mv", "cc_agreement_mv", "gm_minus_cc_mv",
            "gm_distance_v", "cc_distance_v", "below_both"}
+
+
+sys.path.insert(0, str(ROOT / "scripts"))
+import device_compare  # noqa: E402
 
 
 def load(name, path):
@@ -126,6 +135,31 @@ def test_deck_fixes_the_same_definitions():
     assert "- $vds / 2" in text
     assert not re.search(r"^\s*\.(lib|include|inc)\b", text, re.MULTILINE | re.IGNORECASE)
     assert not re.search(r"^\s*\.temp\b", text, re.MULTILINE | re.IGNORECASE)
+
+
+def test_structure_holds_the_planned_device():
+    """The deck's width and length reach the device only through the cell."""
+    deck = DECK.read_text()
+    assert re.search(r"^Xdut\s+d\s+g\s+vdd\s+0\s+hoshake_vthn\s*$", deck, re.MULTILINE)
+    assert not re.search(r"^\s*X(?!dut\b)", deck, re.MULTILINE | re.IGNORECASE)
+
+    ports, fingers = None, []
+    for line in STRUCTURE.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            ports = words[2:]
+        elif words[0].upper().startswith("X"):
+            sizes = dict(word.lower().split("=", 1) for word in words[6:])
+            fingers.append((words[1:6], device_compare.to_nm(sizes["w"]) * 1e-9,
+                            device_compare.to_nm(sizes["l"]) * 1e-9))
+    assert ports == ["D", "G", "VDD", "VSS"]
+    assert fingers
+    for nodes, _, length in fingers:
+        assert nodes == ["D", "G", "VSS", "VSS", "sg13_lv_nmos"]
+        assert length == pytest.approx(threshold.LENGTH, rel=1e-9)
+    assert sum(width for _, width, _ in fingers) == pytest.approx(threshold.WIDTH, rel=1e-9)
 
 
 # ---------------------------------------------------------------------------
