@@ -6,23 +6,52 @@
 hoshake Bundling Margin Method
 ==============================
 
-The FIFO-plus-arbiter block, its margin report and its supply sweep are not built yet. This
-method is the rule that they must follow. It restates hoshake Architecture, sections 5.3
-and 5.4, and amends them with the cases of hoshake Design Review Findings, sections 2
-and 3.
+The FIFO-plus-arbiter block is written as structural Verilog (block/fifo/hoshake_fifo.v). Until
+it is placed and routed, it is simulated from a SPICE netlist that scripts/block_spice.py writes
+from that Verilog, so the block that is routed later is the one that was simulated. This
+method is the rule that the margin bench (benches/margin.sp, run by benches/margin_run.py) and
+its report (benches/margin.py) follow. It restates hoshake Architecture, sections 5.3 and 5.4,
+and amends them with the cases of hoshake Design Review Findings, sections 2, 3 and 5.
 
 -----------------
 1  Block and Hops
 -----------------
 
-The block is the two-client arbiter (hoshake_mutex2_1 and hoshake_ac2p_1) in front of a
-four-stage FIFO with an 8-bit sg13g2_dlhq_1 datapath. Each stage has a hoshake_hbctl_1
-whose EN drives the eight latch gates. A latch is transparent while its EN is high, so a
-stage passes data while it is empty and closes when it takes a token. A dlym8 sits on every
-request path between stages, and a dlym4 on the arbiter's entry path.
+The block is the two-client arbiter (hoshake_mutex2_1 and hoshake_ac2p_1) with its data select
+in front of a four-stage FIFO with an 8-bit sg13g2_dlhq_1 datapath. Each stage has a
+hoshake_hbctl_1 whose EN drives the eight latch gates. A latch is transparent while its EN is
+high, so a stage passes data while it is empty and closes when it takes a token. A dlym4 sits
+on the arbiter's entry request, a dlym8 on every request between stages and a dlym8 on the
+output request. The ports of the block are listed below.
 
-The block has four hops, listed below. Each hop has a margin row at every corner and supply
-point.
++---------------+-----------+---------------------------------------------------------------+
+| port          | direction | function                                                      |
++===============+===========+===============================================================+
+| reset_b       | input     | reset of every controller, active low                         |
++---------------+-----------+---------------------------------------------------------------+
+| r1, r2        | input     | four-phase requests of clients 1 and 2                        |
++---------------+-----------+---------------------------------------------------------------+
+| d1[7:0],      | input     | client data, bundled with the request                         |
+| d2[7:0]       |           |                                                               |
++---------------+-----------+---------------------------------------------------------------+
+| a1, a2        | output    | acknowledges of the clients                                   |
++---------------+-----------+---------------------------------------------------------------+
+| rout          | output    | output request, stage 4's ROUT through dlym8                  |
++---------------+-----------+---------------------------------------------------------------+
+| q[7:0]        | output    | output data, stage 4's latches                                |
++---------------+-----------+---------------------------------------------------------------+
+| aout          | input     | acknowledge of the receiving client                           |
++---------------+-----------+---------------------------------------------------------------+
+
+The netlist writer takes the drawn hoshake cells from their extracted netlists, dlym4 and
+dlym8 from their hand schematics, and the kit cells as signoff extracts them from the kit's
+layout. signoff gives every bench that names a kit cell that extracted copy, and ngspice keeps
+the first definition of a subcircuit, so a netlist holding the kit's schematic SPICE would
+run its latches extracted and its gates not.
+
+The block has five hops, listed below. Each hop has a margin row at every corner and supply
+point. The exit hop is timed against a client stated in the bench: one more stage of the
+block's kind, an hbctl with eight sg13g2_dlhq_1 (stage 5).
 
 +--------+--------------------------+---------------------+-----------------+---------------+
 | hop    | data launched by         | request launched by | receiving latch | matched delay |
@@ -36,30 +65,51 @@ point.
 +--------+--------------------------+---------------------+-----------------+---------------+
 | 3 to 4 | stage 3 latch            | stage 3 RIN         | stage 4         | dlym8         |
 +--------+--------------------------+---------------------+-----------------+---------------+
+| exit   | stage 4 latch            | stage 4 RIN         | stage 5, in the | dlym8         |
+|        |                          |                     | bench           |               |
++--------+--------------------------+---------------------+-----------------+---------------+
 
-All times are taken post-layout on the extracted block, for every token, at 50 % of the
-supply of the point.
+All times are taken for every token, at 50 % of the supply of the point: on the generated
+netlist until the block is routed, and post-layout on the extracted block after.
 
 -------------------
 2  Inter-stage Hops
 -------------------
 
-Each bit is timed from its own launch, which is the later of its D crossing at the sending
-latch and that latch's EN rising. Its datapath time runs from the launch to its crossing at
-the receiving latch's D, plus the receiving latch's setup time. The setup time comes from
-the project's setup bench at the same corner and supply, because the kit's Liberty has no
-0.5 V corner. The bench measures the rising and the falling D edge apart, at the D and EN
-slews seen in the block, and each bit uses the setup of its own edge. The datapath time of the hop is the longest of these over the bits that
-switch in the token.
+A token is counted at a stage by that stage's EN falling edges, so token k is captured at
+stage s when EN of stage s falls for the k-th time. Each bit is timed from its own launch,
+which is the later of its last D crossing at the sending latch before that latch closes on
+the token and the EN rising that opened the latch for it. A launch by the EN rising is a
+stalled launch, and one by the D crossing a transparent launch.
+
+The edge that a hop expects on a bit comes from the value at the receiving latch's D just
+before the launch. Where it differs from the token's value, the bit must cross the receiving
+D in that direction after the launch, and its arrival is that crossing. Where it equals the
+token's value, the bit has no row unless the receiving D still moves after the launch. The
+datapath time of the bit runs from its launch to its arrival, plus the receiving latch's
+setup time for that edge. The setup time comes from the project's setup search at the same
+corner and supply (section 7), because the kit's Liberty has no 0.5 V corner.
 
 The request time runs from the sender's RIN rising to the receiving latch's EN falling, so
-it holds both controllers and the matched delay. The margin is the request time over the
-datapath time, less one. The capture slack of a bit is the receiving latch's EN falling
-less that bit's own arrival and the setup time.
+it holds both controllers and the matched delay. The margin of a bit is the request time
+over its datapath time, less one, and the margin of a hop and token is the least over its
+bits. The capture slack of a bit is the receiving latch's EN falling less that bit's own
+arrival and its setup time.
 
-A point fails when any hop at any token has a margin below 10 %, a capture slack of zero or
-less, a datapath time of zero or less, or a missing crossing. A crossing is missing when
-the token values call for an edge on a bit, or on a RIN or EN of the hop, and none is found.
+A row is marked as waited where either controller of the hop fired on its AOUT falling
+rather than on its RIN rising, because its request time then holds a wait on a later stage.
+For every hop, bit and edge direction that has a row at least one row must be unwaited. The
+report lists, for each hop, the edge directions that never reach it under a request.
+
+A point fails when any hop at any token has a margin below 10 %, a capture slack below zero,
+a datapath or request time of zero or less, or a missing crossing. A crossing is missing when
+an expected edge is not found, or when a stage shows fewer EN, RIN, ROUT or AOUT edges or a
+client fewer grants than the tokens call for. More edges than the tokens call for also fail
+the point. It also fails when no hop and token has a stalled, unwaited launch that switches
+bits in both directions, because only a direct switch from one token's value to the next
+shows the falling edges and the neighbours switching in opposite directions under a request.
+With the idle value 0x00, no launch from the idle value or back to it can switch bits both
+ways.
 
 Timing the last arrival from the last D crossing of any bit would mix the bits. The case
 below is one hop with transparent latches and the request rising at 0 ps.
@@ -83,7 +133,9 @@ and the point fails. The last arrival less the last D crossing gives 290 ps and 
 The first stage has no sending latch and no sender RIN, because its data and request come
 from the clients through the arbiter. Its row is timed from the client request as it leaves
 the arbiter, which is the mutex2 grant that both the data select and the request path
-follow. A bit's launch moves to the client's data crossing where that comes later. The
+follow. A bit's launch moves to the client's data crossing where that comes later and moves
+the bit to the token's value. A client may drop its data once it is acknowledged, before the
+first latch closes, and that change is not the token's launch. The
 datapath time runs through the data select to the first latch's D, plus the setup time,
 and the request time runs through dlym4 and hbctl to the first latch's EN falling. Both
 start at the grant, because a request timed from the client's input would count the
@@ -141,36 +193,52 @@ project's threshold bench (hoshake Architecture, section 5.4).
 | sf_125C, fs_125C | sf, fs  | 125 C       | the same at the hot end                        |
 +------------------+---------+-------------+------------------------------------------------+
 
-Each point is one transient whose step and stop time scale with the expected stage delay
-of the point. The data input is held at 0x00 during reset, and four tokens follow with the
-receiver stalled on the third.
+Each point is one transient whose step and stop time scale with the D-to-Q delay of the
+kit latch that the setup search measures first at the same point (tedge): steps of at most
+tedge/5, and a run that stops once the fifth token is in stage 5, or at 2,000 tedge. The
+clients and the receiver are behavioural sources in the bench whose edges take tedge. Every
+step of the stimulus waits for an event of the block, so the run keeps its order of events
+at every corner and supply. The data input is held at 0x00 during reset, and five tokens
+follow from the two clients in turn.
 
-+-------+-------+------------+------------+----------------------------------------+
-| token | value | bits       | bits       | note                                   |
-|       |       | rising     | falling    |                                        |
-+=======+=======+============+============+========================================+
-| reset | 0x00  |            |            | input held during reset                |
-+-------+-------+------------+------------+----------------------------------------+
-| 1     | 0xFF  | 0 to 7     | none       | transparent launch into an empty FIFO  |
-+-------+-------+------------+------------+----------------------------------------+
-| 2     | 0x00  | none       | 0 to 7     |                                        |
-+-------+-------+------------+------------+----------------------------------------+
-| 3     | 0x55  | 0, 2, 4, 6 | none       | receiver stalls on this token          |
-+-------+-------+------------+------------+----------------------------------------+
-| 4     | 0xAA  | 1, 3, 5, 7 | 0, 2, 4, 6 | waits behind the stall                 |
-+-------+-------+------------+------------+----------------------------------------+
++-------+-------+--------+------------+------------+------------------------------------------+
+| token | value | client | bits       | bits       | note                                     |
+|       |       |        | rising     | falling    |                                          |
++=======+=======+========+============+============+==========================================+
+| reset | 0x00  |        |            |            | input held during reset                  |
++-------+-------+--------+------------+------------+------------------------------------------+
+| 1     | 0xFF  | 1      | 0 to 7     | none       | transparent launch into an empty FIFO    |
++-------+-------+--------+------------+------------+------------------------------------------+
+| 2     | 0x00  | 2      | none       | 0 to 7     |                                          |
++-------+-------+--------+------------+------------+------------------------------------------+
+| 3     | 0x55  | 1      | 0, 2, 4, 6 | none       | the receiver withholds its acknowledge   |
++-------+-------+--------+------------+------------+------------------------------------------+
+| 4     | 0xAA  | 2      | 1, 3, 5, 7 | 0, 2, 4, 6 | waits in stage 3                         |
++-------+-------+--------+------------+------------+------------------------------------------+
+| 5     | 0x55  | 1      | 0, 2, 4, 6 | 1, 3, 5, 7 | waits in stage 1, and is the stalled     |
+|       |       |        |            |            | launch at hop 3 to 4                     |
++-------+-------+--------+------------+------------+------------------------------------------+
 
-The client raises its next request only after the second stage's AIN falls, so its pacing
-follows events and not a fixed time. A row is marked as waited where either controller of
-the hop fired on AOUT falling rather than on RIN rising, because its request time then
-holds a wait on a later stage. For every hop, bit and edge direction at least one row must
-be unwaited, or the point fails. The order is meant to give every bit a rising and a
-falling edge on every hop before the stall, but that is taken from the marked rows and not
-assumed. The earlier order of hoshake Architecture,
-section 5.4 (0x00, 0xFF, 0x55, 0xAA) left bits 0, 2, 4 and 6 to fall only in the fourth
-token. On hops 2 to 3 and 3 to 4 that token's request time holds the whole stall, so a
-slow falling path with a true margin of 7 % could not show. The order above costs no extra
-simulation time.
+A client raises the request of the next token only after the previous token has left stage
+2 (stage 2's AIN has fallen), so the entry and hop 1 to 2 never hold a wait on a later stage.
+A client sets its next data only while it is neither granted nor acknowledged, so the select
+never passes the change. The request of a client falls once its acknowledge has risen.
+
+The receiver acknowledges stage 5's ROUT, except that it withholds the acknowledge of the
+third token until client 1 is acknowledged for the fifth token and ten tedge more have
+passed. While it waits, stage 5 stays full, so stage 4 cannot take the fourth token. That
+token waits in stage 3, stage 4's open latch passes 0xAA, and the fifth token waits in stage
+1 with 0x55 at stage 3's D through the open stage 2. At the release, hop 3 to 4 launches the
+fifth token by stage 3's EN rising, and stage 4's D switches from 0xAA to 0x55 under a
+request, with falling edges and neighbours switching in opposite directions. The exit hop
+repeats the switch at stage 5's D. Whether that launch is unwaited depends on a race
+between the fifth token's request and the reset of stage 5, which at tt 1.2 V the request
+loses by 42 ps at stage 3 and 68 ps at stage 4. A point where it flips fails on the rule of
+section 2.
+
+The earlier order of hoshake Architecture, section 5.4 (0x00, 0xFF, 0x55, 0xAA) left bits 0,
+2, 4 and 6 to fall only in the fourth token. On hops 2 to 3 and 3 to 4 that token's request
+time held the whole stall, so a slow falling path with a true margin of 7 % could not show.
 
 ---------
 5  Sizing
@@ -178,11 +246,44 @@ simulation time.
 
 The stage delay of dlym8 is set for the least cycle time, with the worst inter-stage point
 between 10 % and the catch bound 1.1 / (1 - f/16) - 1, where f is the dlym8's share of the
-request time (about 13.6 % at f = 0.53). Above that bound a dlym8 with one stage halved is
+request time (13.8 % at f = 0.53). Above that bound a dlym8 with one stage halved is
 not caught. dlym4 is sized from the entry row to at least 10 % at its worst point. Both
 follow from a schematic sweep over every corner and supply point before dlym is drawn. If
 no static stage places the worst inter-stage point inside the bound, the dlym8 fault stays
 a listed miss with those figures, and the design is not changed to catch it.
+
+The first sizes below are hand schematics (cells/hoshake_dlym4_1 and cells/hoshake_dlym8_1),
+with no layout yet. Each tap is a NAND2 whose NMOS stack carries the rising A, or a NOR2
+whose PMOS stack carries it, so every tap of the forward edge switches through a stack of
+two. The devices on the tap's input from the other side and the devices that reset it are
+0.15 um wide, so that they load the chain as little as possible. An inverter of 0.74/1.12 um
+gives the NOR taps the inverse of A.
+
++---------------------------+----------+---------------------------------------------+
+| device                    | width    | role                                        |
++===========================+==========+=============================================+
+| NAND2 NMOS, both          | 1.00 um  | stack that carries the rising A             |
++---------------------------+----------+---------------------------------------------+
+| NAND2 PMOS, both          | 0.15 um  | set by A low, and by the tap's input        |
++---------------------------+----------+---------------------------------------------+
+| NOR2 PMOS, both           | 2.00 um  | stack that carries the rising A             |
++---------------------------+----------+---------------------------------------------+
+| NOR2 NMOS, both           | 0.15 um  | cleared by the inverse of A, and by the     |
+|                           |          | tap's input                                 |
++---------------------------+----------+---------------------------------------------+
+| inverse of A              | 0.74 um, | one inverter for every NOR tap              |
+|                           | 1.12 um  |                                             |
++---------------------------+----------+---------------------------------------------+
+
+The budget's 22 ps a tap is out of reach for this form of tap. In a chain of them alone at
+tt 1.2 V 25 C a tap takes 27 to 35 ps for the widths tried (NAND2 NMOS 0.74 to 2.0 um, NOR2
+PMOS 1.5 to 4.0 um), and wider devices gain little because each tap also loads its
+neighbour. In the block, at tt 1.2 V 25 C, a dlym8 takes 289 to 304 ps from ROUT rising
+to the next RIN rising and 193 to 196 ps falling, which is 36 to 38 ps a tap. The
+controllers are slower than the budget's targets too: hbctl takes 143 to 147 ps from RIN to
+ROUT and 191 to 194 ps from RIN to EN falling, against 0.07 ns and 0.09 ns. These figures
+come from the margin bench at tt_25C 1.2 V (`signoff sim signoff/fifo.toml margin` on commit
+ddd0000). The sizing of the next step starts from them.
 
 ---------
 6  Report
@@ -221,9 +322,39 @@ failing figure. Each kind of figure is compared once with a second method, as li
 | dlhq_1 setup time           | the kit's Liberty setup                               |
 +-----------------------------+-------------------------------------------------------+
 
-The margin report has unit cases: the example of section 2 with its bits in both orders,
-margins just above and just below 10 %, capture slack just above and just below zero, a
-datapath time of zero, a missing crossing, a missing entry row, and a missing or garbled
-waveform file, an entry row whose select returns to its idle value between tokens, and a
-hop whose only falling edges lie in waited rows. Every case but the two just inside a limit
-and the idle-return case must fail.
+The report's unit cases (tests/test_margin.py, on waveforms that tests/cases/margin/make_cases.py
+writes from an event model of the block and the bench) hold the figures of hoshake Design
+Review Findings R1, R14, R15 and B1 to B7: the example of section 2 with its bits in both
+orders, margins just above and just below 10 %, capture slack on both sides of zero, a
+datapath time of zero, a missing crossing, a missing entry row, an entry row whose select
+returns to its idle value between tokens, a hop whose only falling edges lie in waited rows,
+a stall on the fourth token, which gives no direct switch, and missing or garbled waveforms
+and log lines.
+
+-------------------------
+7  Setup Time of the Latch
+-------------------------
+
+The setup search (benches/latch_setup.inc) runs first at every point, in the same ngspice
+process as the block's transient but as a circuit of its own, so that its runs do not also
+simulate the block. It measures sg13g2_dlhq_1 for a rising and for a falling D apart, each D
+driven by a transparent dlhq_1 whose Q carries one D pin, and GATE driven as hbctl drives EN
+(an inverter of 0.74/1.12 um in front of a two-finger EN inverter) with eight real latch
+GATE pins on it.
+
+A D edge counts as captured when Q stands at least 90 % of the way to its new level two
+D-to-Q delays after GATE crosses 50 % falling. The setup time is GATE's 50 % crossing less
+D's 50 % crossing in the latest captured run of a bisection of eight halvings over a bracket
+from two D-to-Q delays ahead of GATE to one after it, so it errs by at most one step on the
+safe side. The D-to-Q delay is the transparent latch's own, measured first at the same point,
+and it also sets the scale of the block's transient. A bracket that does not hold the setup
+point prints an error and no figure, which fails the point.
+
+At tt 1.2 V 25 C the search is compared with the kit's Liberty setup of dlhq_1 at the index
+point nearest its slews (D and GATE 18.6 ps), 102.7 ps for a rising and 46.5 ps for a falling
+D, within 25 %. Swapped edges miss by +94 % and -76 %. The rising edge agrees (90.2 ps, -12 %).
+The falling edge reads 25.1 ps, 46 % below the kit's figure, and stays a listed miss
+(tests/test_latch_setup.py). A push-out criterion would sit nearer the kit's figure. These
+figures are from the standalone deck benches/latch_setup.sp with the kit's schematic cells.
+In the margin bench at tt_25C 1.2 V, with the cells as signoff extracts them, the search
+gives 91.3 ps and 19.9 ps.
