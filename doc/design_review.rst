@@ -228,26 +228,26 @@ it was written. Each fix is written into the hoshake Bundling Margin Method.
 |     |          |                                          |                                          | for a falling D (-46 %), a listed  |
 |     |          |                                          |                                          | miss (strict xfail).               |
 +-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
-| B7  | medium   | Neighbouring bits switch in opposite     | No fix yet. Tokens such as 0x0F, 0xF0,   | The stall of the five-token        |
-|     |          | directions only in token 4, which sits   | 0x33 and 0xCC ahead of the stall would   | stimulus gives neighbours          |
-|     |          | behind the stall on hops 2 to 3 and 3 to | trigger it at the cost of sweep time,    | switching in opposite directions   |
-|     |          | 4, and bits of the same parity never do. | and the choice waits for the extracted   | under a request at hop 3 to 4 and  |
-|     |          | If opposite switching adds 20 ps to a    | coupling between bits.                   | at the exit (token 5). A unit case |
-|     |          | 290 ps path, a true 6.5 % margin never   |                                          | of tests/test_margin.py with 20 ps |
-|     |          | shows.                                   |                                          | of coupling reads the true 6.5 %.  |
-|     |          |                                          |                                          | Where that direct switch is        |
+| B7  | medium   | Neighbouring bits switch in opposite     | Partly fixed. The stall now ends in a    | The stall of the five-token        |
+|     |          | directions only in token 4, which sits   | direct switch from 0xAA to 0x55 under a  | stimulus gives neighbours          |
+|     |          | behind the stall on hops 2 to 3 and 3 to | request, so neighbours switch in         | switching in opposite directions   |
+|     |          | 4, and bits of the same parity never do. | opposite directions at hop 3 to 4 and    | under a request at hop 3 to 4 and  |
+|     |          | If opposite switching adds 20 ps to a    | the exit (section 4). Tokens such as     | at the exit (token 5). A unit case |
+|     |          | 290 ps path, a true 6.5 % margin never   | 0x0F, 0xF0, 0x33 and 0xCC ahead of the   | of tests/test_margin.py with 20 ps |
+|     |          | shows.                                   | stall wait for the extracted coupling    | of coupling reads the true 6.5 %.  |
+|     |          |                                          | between bits.                            | Where that direct switch is        |
 |     |          |                                          |                                          | waited, the point fails on the     |
 |     |          |                                          |                                          | stalled-launch rule but the true   |
 |     |          |                                          |                                          | figure is not read, and that case  |
 |     |          |                                          |                                          | stays a listed miss (strict        |
 |     |          |                                          |                                          | xfail).                            |
 +-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
-| B8  | medium   | The exit hop has no margin row. Stage    | No fix yet. An exit row needs a stated   | The exit hop to the bench's stage  |
-|     |          | 4's Q can change up to 0.10 ns after its | client, such as a dlhq_1 stage with an   | 5 (hoshake_hbctl_1 with eight      |
-|     |          | EN falls, up to 0.12 ns after its ROUT   | hbctl, at the block's outputs.           | sg13g2_dlhq_1) is a row of the     |
-|     |          | rises, so a client can see the request   |                                          | margin report at every point of    |
-|     |          | before the data.                         |                                          | fifo sign-off. A unit case of      |
-|     |          |                                          |                                          | tests/test_margin.py makes the     |
+| B8  | medium   | The exit hop has no margin row. Stage    | The exit hop is timed against a client   | The exit hop to the bench's stage  |
+|     |          | 4's Q can change up to 0.10 ns after its | stated in the bench: one more stage of   | 5 (hoshake_hbctl_1 with eight      |
+|     |          | EN falls, up to 0.12 ns after its ROUT   | the block's kind (an hbctl with eight    | sg13g2_dlhq_1) is a row of the     |
+|     |          | rises, so a client can see the request   | dlhq_1), behind the dlym8 of the output  | margin report at every point of    |
+|     |          | before the data.                         | request (hoshake Bundling Margin Method, | fifo sign-off. A unit case of      |
+|     |          |                                          | sections 1 and 4).                       | tests/test_margin.py makes the     |
 |     |          |                                          |                                          | exit hop the worst margin.         |
 +-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
 
