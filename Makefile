@@ -22,10 +22,8 @@ LIBERTY  := $(foreach corner,$(CORNERS),$(CELLS:%=$(BUILD)/lib/$(corner)/%.lib))
 MODELS   := $(foreach cell,$(CELLS),$(BUILD)/cells/$(cell)/$(cell).v)
 SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 
-# Test structures are drawn like the cells but never characterised or placed
-TEST_GDS     := $(TEST_CELLS:%=$(BUILD)/gds/%.gds)
-TEST_LEF     := $(TEST_CELLS:%=$(BUILD)/lef/%.lef)
-TEST_DEVICES := $(TEST_CELLS:%=$(BUILD)/devices/%.txt)
+# Test structures are never characterised or placed, so they have no LEF
+TEST_GDS := $(TEST_CELLS:%=$(BUILD)/gds/%.gds)
 
 .PHONY: all setup geometry layout cell-views lef-update liberty liberty-update verilog \
         template test signoff clean
@@ -49,7 +47,7 @@ $(GEN): geometry/CMakeLists.txt $(wildcard geometry/src/*.cpp geometry/src/*.hpp
 	cmake -S geometry -B $(BUILD)/geometry -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(BUILD)/geometry -j
 
-layout: $(GDS) $(LEF) $(DEVICES) $(TEST_GDS) $(TEST_LEF) $(TEST_DEVICES)
+layout: $(GDS) $(LEF) $(DEVICES) $(TEST_GDS)
 
 generate = $(GEN) --recipe cells/$(1)/$(1).recipe --template $(TEMPLATE) \
   --gds $(BUILD)/gds/$(1).gds --lef $(BUILD)/lef/$(1).lef --devices $(BUILD)/devices/$(1).txt
@@ -58,14 +56,18 @@ generate = $(GEN) --recipe cells/$(1)/$(1).recipe --template $(TEMPLATE) \
 $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef $(BUILD)/devices/%.txt: cells/$$*/$$*.recipe $(TEMPLATE) $(GEN)
 	$(call generate,$*)
 
+# The kit's own PCells draw the test structures, outside the row template
+$(TEST_GDS): scripts/test_structure.py
+	$(PYTHON) scripts/test_structure.py --gds $@
+
 # One cell's views from an existing generator, as a fault's build remakes them
 CELL ?= hoshake_ac2p_1
 cell-views:
 	$(call generate,$(CELL))
 
 # Committed abstracts are refreshed from the build, and [[rebuilt]] holds them equal.
-lef-update: $(LEF) $(TEST_LEF)
-	cp $(LEF) $(TEST_LEF) lef/
+lef-update: $(LEF)
+	cp $(LEF) lef/
 
 # ===========================================================================
 # Extraction, characterisation and Verilog models
