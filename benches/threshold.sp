@@ -1,7 +1,7 @@
 * threshold.sp    Threshold of sg13_lv_nmos by two fixed definitions
 *
-* The drawn test structure hoshake_vthn, one sg13_lv_nmos of W/L 1/0.13 um as
-* two 0.50 um fingers, with source and bulk at 0, drain at Vds = 50 mV and
+* The drawn test structure hoshake_vthn, one sg13_lv_nmos of W/L 1/0.13 um in
+* a single finger, with source and bulk at 0, drain at Vds = 50 mV and
 * Vgs swept from 0 to 1.2 V in 1 mV steps. The window and step do not follow
 * the supply, so every corner is read on the same grid. The sweep is saved for
 * threshold.py, which computes both thresholds again with numpy.
@@ -12,10 +12,9 @@
 * Set again by the control block below
 .param vds = 50m
 
-Vdd vdd 0 {vdd}
 Vd  d   0 {vds}
 Vg  g   0 0
-Xdut d g vdd 0 hoshake_vthn
+Xdut d g 0 hoshake_vthn
 
 .control
 * Plan. Width and length name the cell's own device and set only the
