@@ -22,7 +22,20 @@ TEMPLATE = ROOT / "cells" / "template.json"
 MEASURE = ROOT / "scripts" / "measure_template.py"
 CHECK = ROOT / "scripts" / "template_check.py"
 CASES = sorted((ROOT / "tests" / "cases" / "template").glob("*.json"))
-BUILT = sorted((ROOT / "build" / "gds").glob("hoshake_*.gds"))
+
+
+def makefile_cells(name):
+    """Cell names of one list in the Makefile."""
+    match = re.search(rf"^{name}\s*[?:]?=(.*)$", (ROOT / "Makefile").read_text(), re.MULTILINE)
+    assert match, f"the Makefile has no {name}"
+    return set(match.group(1).split())
+
+
+# Test structures are drawn from the kit's PCells outside the row template, so
+# only the Makefile's TEST_CELLS are left out and every other built GDS is a row cell.
+TEST_CELLS = makefile_cells("TEST_CELLS")
+BUILT = sorted(path for path in (ROOT / "build" / "gds").glob("hoshake_*.gds")
+               if path.stem not in TEST_CELLS)
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 KIT_GDS = KIT / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
@@ -152,10 +165,15 @@ def test_hierarchical_copy_passes(kit_dir, template, tmp_path):
 # ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("path", BUILT or [pytest.param(None, marks=pytest.mark.skip(
-    reason="build/gds holds no hoshake_*.gds, run make to build the cells"))],
+    reason="build/gds holds no hoshake_*.gds row cell, run make to build the cells"))],
     ids=[path.stem for path in BUILT] or ["no-build"])
 def test_built_cell_passes(template, path):
     assert template_check.check_file(path, template) == []
+
+
+def test_no_row_cell_is_left_out_as_a_test_structure():
+    rows = makefile_cells("CELLS")
+    assert rows and TEST_CELLS and not rows & TEST_CELLS
 
 
 # ---------------------------------------------------------------------------
