@@ -50,7 +50,9 @@ def load_library():
     for path in (folder, api):
         if not path.is_dir():
             raise StructureError(f"the kit's PCell library is not at {path}")
-    sys.path[:0] = [str(folder), str(api)]
+    for path in (api, folder):
+        if str(path) not in sys.path:
+            sys.path.insert(0, str(path))
 
     # The library's loader ends the process on a broken module, so that exit is caught.
     try:

@@ -28,10 +28,12 @@ LOG     = "deck_output.txt"
 # the test structure, in a scratch copy of the project whose deck also held an
 # empty stand-in of hoshake_fifo. The plan's thresholds and the review's
 # definition errors are figures of that device, so the fixture keeps it. The
-# structure's two 0.50 um fingers read about 11 mV (gm) and 6 mV (cc) higher
-# at tt 25 C.
+# structure's extracted single finger reads both thresholds within 1 uV of it.
 FIXTURE   = ROOT / "tests" / "fixtures" / "threshold" / "tt_25C"
 STRUCTURE = ROOT / "cells" / "hoshake_vthn" / "hoshake_vthn.spice"
+DRAWING   = ROOT / "scripts" / "test_structure.py"
+DRAWN     = ROOT / "build" / "gds" / "hoshake_vthn.gds"
+INSTANCE  = re.compile(r"^Xdut\s+d\s+g\s+0\s+hoshake_vthn\s*$", re.MULTILINE)
 
 # Thresholds at tt 25 C given by the plan, and the review's four definition errors
 PLAN_GM, PLAN_CC, PLAN_SLACK = 0.548, 0.453, 5e-3
@@ -53,6 +55,7 @@ def load(name, path):
 
 threshold = load("threshold", SCRIPT)
 generator = load("generate_threshold", CASES / "generate.py")
+drawing   = load("test_structure", DRAWING)
 
 
 def row_limits():
@@ -137,29 +140,164 @@ def test_deck_fixes_the_same_definitions():
     assert not re.search(r"^\s*\.temp\b", text, re.MULTILINE | re.IGNORECASE)
 
 
-def test_structure_holds_the_planned_device():
-    """The deck's width and length reach the device only through the cell."""
-    deck = DECK.read_text()
-    assert re.search(r"^Xdut\s+d\s+g\s+vdd\s+0\s+hoshake_vthn\s*$", deck, re.MULTILINE)
-    assert not re.search(r"^\s*X(?!dut\b)", deck, re.MULTILINE | re.IGNORECASE)
+def structure_faults(schematic, deck):
+    """What keeps the deck from sweeping one finger of the planned device. The
+    deck's width and length reach the device only through the cell."""
+    faults = []
+    if not INSTANCE.search(deck):
+        faults.append("the deck does not hold Xdut d g 0 hoshake_vthn")
+    if re.search(r"^\s*X(?!dut\b)", deck, re.MULTILINE | re.IGNORECASE):
+        faults.append("the deck holds another instance")
 
-    ports, fingers = None, []
-    for line in STRUCTURE.read_text().splitlines():
+    ports, devices = None, []
+    for line in schematic.splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         if words[0].lower() == ".subckt":
             ports = words[2:]
         elif words[0].upper().startswith("X"):
-            sizes = dict(word.lower().split("=", 1) for word in words[6:])
-            fingers.append((words[1:6], device_compare.to_nm(sizes["w"]) * 1e-9,
-                            device_compare.to_nm(sizes["l"]) * 1e-9))
-    assert ports == ["D", "G", "VDD", "VSS"]
-    assert fingers
-    for nodes, _, length in fingers:
-        assert nodes == ["D", "G", "VSS", "VSS", "sg13_lv_nmos"]
-        assert length == pytest.approx(threshold.LENGTH, rel=1e-9)
-    assert sum(width for _, width, _ in fingers) == pytest.approx(threshold.WIDTH, rel=1e-9)
+            sizes = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+            if len(words) < 6 or len(sizes) != len(words) - 6 or not {"w", "l"} <= set(sizes):
+                faults.append(f"unreadable device line: {line.strip()}")
+                continue
+            devices.append((words[1:6], sizes))
+    if ports != ["D", "G", "VSS"]:
+        faults.append(f"ports {ports}")
+    if len(devices) != 1:
+        faults.append(f"{len(devices)} devices")
+
+    for nodes, sizes in devices:
+        if nodes != ["D", "G", "VSS", "VSS", "sg13_lv_nmos"]:
+            faults.append(f"nodes {nodes}")
+        width = device_compare.to_nm(sizes["w"]) * 1e-9
+        length = device_compare.to_nm(sizes["l"]) * 1e-9
+        if width != pytest.approx(threshold.WIDTH, rel=1e-9):
+            faults.append(f"w {sizes['w']}")
+        if length != pytest.approx(threshold.LENGTH, rel=1e-9):
+            faults.append(f"l {sizes['l']}")
+        if sizes.get("ng", "1") != "1" or sizes.get("m", "1") != "1":
+            faults.append(f"ng {sizes.get('ng')} m {sizes.get('m')}")
+    return faults
+
+
+def test_structure_holds_the_planned_device():
+    assert structure_faults(STRUCTURE.read_text(), DECK.read_text()) == []
+
+
+DEVICE = "XMN1 D G VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1"
+HALF   = "XMN1{} D G VSS VSS sg13_lv_nmos w=0.50u l=0.13u"
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("w=1.00u", "w=1.01u", "w 1.01u"),
+    ("w=1.00u", "w=0.99u", "w 0.99u"),
+    ("l=0.13u", "l=0.14u", "l 0.14u"),
+    ("ng=1", "ng=2", "ng 2"),
+    ("XMN1 D G", "XMN1 G D", "nodes"),
+    (DEVICE, f"{DEVICE}\nXMN2 D G VSS VSS sg13_lv_nmos w=0.15u l=0.13u", "2 devices"),
+    (DEVICE, f"{HALF.format('a')}\n{HALF.format('b')}", "2 devices"),
+    ("sg13_lv_nmos", "sg13_hv_nmos", "nodes"),
+    ("w=1.00u", "w1.00u", "unreadable device line"),
+    ("D G VSS\n", "D G VDD VSS\n", "ports")])
+def test_structure_fault_is_found(old, new, says):
+    text = STRUCTURE.read_text()
+    assert old in text
+    faults = structure_faults(text.replace(old, new, 1), DECK.read_text())
+    assert any(says in fault for fault in faults), faults
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("Xdut d g 0", "Xdut g d 0", "does not hold"),
+    ("Xdut d g 0 hoshake_vthn", "Xdut d g 0 hoshake_vthn\nXtwo d g 0 hoshake_vthn",
+     "another instance")])
+def test_deck_fault_is_found(old, new, says):
+    deck = DECK.read_text()
+    assert old in deck
+    faults = structure_faults(STRUCTURE.read_text(), deck.replace(old, new, 1))
+    assert any(says in fault for fault in faults), faults
+
+
+# ---------------------------------------------------------------------------
+# Drawn structure
+# ---------------------------------------------------------------------------
+
+@pytest.fixture
+def pya(monkeypatch):
+    """The kit's PCell library, loaded as the drawing script loads it."""
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    return drawing.load_library()
+
+
+def test_built_structure_holds_the_planned_device(pya):
+    assert DRAWN.exists(), f"{DRAWN} is not built; run make layout"
+    layout = pya.Layout()
+    layout.read(str(DRAWN))
+    assert [cell.name for cell in layout.top_cells()] == ["hoshake_vthn"]
+    assert drawing.problems(pya, layout, layout.top_cells()[0]) == []
+
+
+@pytest.mark.parametrize("change, says", [
+    ({"width": 1.01}, "W/L 1.010/0.130 um"),
+    ({"width": 0.99}, "W/L 0.990/0.130 um"),
+    ({"length": 0.14}, "W/L 1.000/0.140 um"),
+    ({"fingers": 2}, "2 gates")])
+def test_drawing_check_finds_a_wrong_device(pya, change, says):
+    layout, top = drawing.draw(pya, **change)
+    found = drawing.problems(pya, layout, top)
+    assert any(says in problem for problem in found), found
+
+
+@pytest.mark.parametrize("port, says", [
+    ("D", "port D is labelled 0 times"), ("VSS", "port VSS is labelled 0 times")])
+def test_drawing_check_finds_a_missing_label(pya, port, says):
+    layout, top = drawing.draw(pya)
+    labels = top.shapes(layout.layer(*drawing.LABEL_LAYER))
+    for shape in [shape for shape in labels.each() if shape.text_string == port]:
+        labels.erase(shape)
+    assert says in drawing.problems(pya, layout, top)
+
+
+def test_drawing_check_finds_a_missing_gate_contact(pya):
+    layout, top = drawing.draw(pya)
+    via = next(instance for instance in top.each_inst() if instance.cell.name == "via_stack")
+    via.delete()
+    assert "no contact on the gate poly" in drawing.problems(pya, layout, top)
+
+
+def run_drawing(tmp_path, name, **environment):
+    output = tmp_path / name
+    result = subprocess.run([sys.executable, str(DRAWING), "--gds", str(output)], cwd=ROOT,
+                            env={**os.environ, "PDK": "ihp-sg13g2", **environment},
+                            capture_output=True, text=True, timeout=120)
+    return result, output
+
+
+def test_drawing_is_deterministic(tmp_path):
+    first, one = run_drawing(tmp_path, "first.gds")
+    second, two = run_drawing(tmp_path, "second.gds")
+    assert first.returncode == second.returncode == 0, first.stderr + second.stderr
+    assert one.read_bytes() == two.read_bytes()
+
+
+@pytest.mark.parametrize("environment, says", [
+    ({"PDK": "nokit"}, "PDK is 'nokit'"),
+    ({"PDK_ROOT": "/nonexistent"}, "PCell library is not at")])
+def test_drawing_refuses_a_missing_kit(tmp_path, environment, says):
+    result, output = run_drawing(tmp_path, "out.gds", **environment)
+    assert result.returncode == 1
+    assert says in result.stderr, result.stderr
+    assert not output.exists()
+
+
+def test_drawing_refuses_a_wrong_device(tmp_path, monkeypatch, capsys):
+    original = drawing.draw
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    monkeypatch.setattr(drawing, "draw", lambda pya: original(pya, width=1.01))
+    output = tmp_path / "out.gds"
+    assert drawing.main(["--gds", str(output)]) == 1
+    assert "the plan has 1.000/0.130 um" in capsys.readouterr().err
+    assert not output.exists()
 
 
 # ---------------------------------------------------------------------------
