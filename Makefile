@@ -57,7 +57,8 @@ $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef $(BUILD)/devices/%.txt: cells/$$*/$$*.reci
 	$(call generate,$*)
 
 # The kit's own PCells draw the test structures, outside the row template
-$(TEST_GDS): scripts/test_structure.py
+PCELL_LIB := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/python/sg13g2_pycell_lib
+$(TEST_GDS): scripts/test_structure.py $(wildcard $(PCELL_LIB)/*.py $(PCELL_LIB)/ihp/*.py)
 	$(PYTHON) scripts/test_structure.py --gds $@
 
 # One cell's views from an existing generator, as a fault's build remakes them

@@ -165,8 +165,14 @@ def problems(pya, layout, top, width=WIDTH, length=LENGTH):
     if not (region("GatPoly") - region("Activ")).interacting(contacts).count():
         found.append("no contact on the gate poly")
 
-    names = [shape.text_string for shape in top.shapes(layout.layer(*LABEL_LAYER)).each()
+    texts = [shape.text for shape in top.shapes(layout.layer(*LABEL_LAYER)).each()
              if shape.is_text()]
+    names = [text.string for text in texts]
+    metal1 = region("Metal1")
+    for text in texts:
+        spot = pya.Region(pya.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
+        if not metal1.interacting(spot).count():
+            found.append(f"label {text.string} is not on Metal1")
     for port in PORTS:
         if names.count(port) != 1:
             found.append(f"port {port} is labelled {names.count(port)} times")

@@ -258,6 +258,14 @@ def test_drawing_check_finds_a_missing_label(pya, port, says):
     assert says in drawing.problems(pya, layout, top)
 
 
+def test_drawing_check_finds_a_label_off_metal(pya):
+    layout, top = drawing.draw(pya)
+    labels = top.shapes(layout.layer(*drawing.LABEL_LAYER))
+    shape = next(shape for shape in labels.each() if shape.text_string == "G")
+    shape.text = shape.text.moved(pya.Vector(0, 1000))
+    assert "label G is not on Metal1" in drawing.problems(pya, layout, top)
+
+
 def test_drawing_check_finds_a_missing_gate_contact(pya):
     layout, top = drawing.draw(pya)
     via = next(instance for instance in top.each_inst() if instance.cell.name == "via_stack")
