@@ -232,8 +232,9 @@ token waits in stage 3, stage 4's open latch passes 0xAA, and the fifth token wa
 fifth token by stage 3's EN rising, and stage 4's D switches from 0xAA to 0x55 under a
 request, with falling edges and neighbours switching in opposite directions. The exit hop
 repeats the switch at stage 5's D. Whether that launch is unwaited depends on a race
-between the fifth token's request and the reset of stage 5, which at tt 1.2 V the request
-loses by 42 ps at stage 3 and 68 ps at stage 4. A point where it flips fails on the rule of
+between the fifth token's request and the reset of stage 5. At tt 1.2 V 25 C the request
+comes 39 ps after stage 3's AOUT falls and 74 ps after stage 4's, and it comes later at
+every point of the run of section 8. A point where the order flips fails on the rule of
 section 2.
 
 The earlier order of hoshake Architecture, section 5.4 (0x00, 0xFF, 0x55, 0xAA) left bits 0,
@@ -278,12 +279,12 @@ gives the NOR taps the inverse of A.
 The budget's 22 ps a tap is out of reach for this form of tap. In a chain of them alone at
 tt 1.2 V 25 C a tap takes 27 to 35 ps for the widths tried (NAND2 NMOS 0.74 to 2.0 um, NOR2
 PMOS 1.5 to 4.0 um), and wider devices gain little because each tap also loads its
-neighbour. In the block, at tt 1.2 V 25 C, a dlym8 takes 289 to 304 ps from ROUT rising
-to the next RIN rising and 193 to 196 ps falling, which is 36 to 38 ps a tap. The
-controllers are slower than the budget's targets too: hbctl takes 143 to 147 ps from RIN to
-ROUT and 191 to 194 ps from RIN to EN falling, against 0.07 ns and 0.09 ns. These figures
-come from the margin bench at tt_25C 1.2 V (`signoff sim signoff/fifo.toml margin` on commit
-ddd0000). The sizing of the next step starts from them.
+neighbour. In the block, at tt 1.2 V 25 C, a dlym8 takes 295 to 311 ps from ROUT rising
+to the next RIN rising and 193 to 196 ps falling, which is 37 to 39 ps a tap. The
+controllers are slower than the budget's targets too: where it fires on RIN, hbctl takes
+143 to 149 ps from RIN to ROUT and 190 to 197 ps from RIN to EN falling, against 0.07 ns and
+0.09 ns. These figures come from the margin bench's tt_25C 1.2 V point of `signoff run
+signoff/fifo.toml` on commit ba8e44f. The sizing of the next step starts from them.
 
 ---------
 6  Report
@@ -331,9 +332,9 @@ returns to its idle value between tokens, a hop whose only falling edges lie in 
 a stall on the fourth token, which gives no direct switch, and missing or garbled waveforms
 and log lines.
 
--------------------------
+--------------------------
 7  Setup Time of the Latch
--------------------------
+--------------------------
 
 The setup search (benches/latch_setup.inc) runs first at every point, in the same ngspice
 process as the block's transient but as a circuit of its own, so that its runs do not also
@@ -358,3 +359,91 @@ The falling edge reads 25.1 ps, 46 % below the kit's figure, and stays a listed 
 figures are from the standalone deck benches/latch_setup.sp with the kit's schematic cells.
 In the margin bench at tt_25C 1.2 V, with the cells as signoff extracts them, the search
 gives 91.3 ps and 19.9 ps.
+
+-------------
+8  First Runs
+-------------
+
+The figures of this section come from `signoff run signoff/fifo.toml` on commit ba8e44f, on the
+generated netlist with the first dlym sizes of section 5, on 8 cores. Every one of the 64 points
+met the margin rows, the capture slack and every rule of section 2, with the direct switch of
+section 4 at hop 3 to 4 and at the exit. The least figures of each corner over its eight supply
+points are listed below.
+
++---------+-----------------------+-----------------------------+-----------------------+
+| corner  | least margin, entry   | least margin, other hops    | least capture slack   |
++=========+=======================+=============================+=======================+
+| tt_25C  | 99.1 % at 0.7 V       | 122.2 % at 1.2 V, 1 to 2    | 275 ps at 1.2 V       |
++---------+-----------------------+-----------------------------+-----------------------+
+| ss_125C | 99.0 % at 0.7 V       | 119.6 % at 1.2 V, 1 to 2    | 348 ps at 1.2 V       |
++---------+-----------------------+-----------------------------+-----------------------+
+| ss_m40C | 83.3 % at 0.5 V       | 118.8 % at 1.2 V, 2 to 3    | 327 ps at 1.2 V       |
++---------+-----------------------+-----------------------------+-----------------------+
+| ff_m40C | 102.1 % at 0.7 V      | 133.8 % at 1.0 V, 1 to 2    | 228 ps at 1.2 V       |
++---------+-----------------------+-----------------------------+-----------------------+
+| sf_m40C | 105.1 % at 0.8 V      | 132.2 % at 1.2 V, 1 to 2    | 274 ps at 1.2 V       |
++---------+-----------------------+-----------------------------+-----------------------+
+| fs_m40C | 60.7 % at 0.5 V       | 82.8 % at 0.5 V, exit       | 269 ps at 1.2 V       |
++---------+-----------------------+-----------------------------+-----------------------+
+| sf_125C | 111.6 % at 1.0 V      | 134.0 % at 1.1 V, 1 to 2    | 295 ps at 1.2 V       |
++---------+-----------------------+-----------------------------+-----------------------+
+| fs_125C | 92.6 % at 0.5 V       | 114.6 % at 0.5 V, 1 to 2    | 290 ps at 1.2 V       |
++---------+-----------------------+-----------------------------+-----------------------+
+
+The entry is the worst hop at every point, and every margin lies far above the catch bound
+of section 5, so the dlym stages are too slow for the least cycle time and for the dlym8
+fault. The worst row of each hop at tt_25C 1.2 V and at ss_m40C 0.5 V is listed below. The
+setup search gave 91.3 ps for a rising and 19.9 ps for a falling D at the first point, and
+51.3 ns and 8.5 ns at the second.
+
++----------+----------+--------------+------------+------------+-----------+----------------+
+| point    | hop      | token, bit,  | request    | datapath   | margin    | capture slack  |
+|          |          | edge         |            |            |           |                |
++==========+==========+==============+============+============+===========+================+
+| tt_25C   | entry    | 1, 0, rise   | 559 ps     | 271 ps     | 106.7 %   | 289 ps         |
+|          +----------+--------------+------------+------------+-----------+----------------+
+| 1.2 V    | 1 to 2   | 3, 0, rise   | 644 ps     | 290 ps     | 122.2 %   | 537 ps         |
+|          +----------+--------------+------------+------------+-----------+----------------+
+|          | 2 to 3   | 4, 1, rise   | 646 ps     | 289 ps     | 123.4 %   | 788 ps         |
+|          +----------+--------------+------------+------------+-----------+----------------+
+|          | 3 to 4   | 1, 0, rise   | 648 ps     | 287 ps     | 125.4 %   | 1064 ps        |
+|          +----------+--------------+------------+------------+-----------+----------------+
+|          | exit     | 3, 0, rise   | 649 ps     | 285 ps     | 127.4 %   | 1313 ps        |
++----------+----------+--------------+------------+------------+-----------+----------------+
+| ss_m40C  | entry    | 1, 0, rise   | 327.2 ns   | 178.5 ns   | 83.3 %    | 148.7 ns       |
+|          +----------+--------------+------------+------------+-----------+----------------+
+| 0.5 V    | 1 to 2   | 4, 1, rise   | 400.6 ns   | 153.5 ns   | 160.9 %   | 323.8 ns       |
+|          +----------+--------------+------------+------------+-----------+----------------+
+|          | 2 to 3   | 3, 0, rise   | 395.2 ns   | 147.9 ns   | 167.3 %   | 500.4 ns       |
+|          +----------+--------------+------------+------------+-----------+----------------+
+|          | 3 to 4   | 3, 0, rise   | 396.5 ns   | 148.0 ns   | 167.9 %   | 674.8 ns       |
+|          +----------+--------------+------------+------------+-----------+----------------+
+|          | exit     | 3, 0, rise   | 402.1 ns   | 159.0 ns   | 152.9 %   | 841.6 ns       |
++----------+----------+--------------+------------+------------+-----------+----------------+
+
+The capture slack grows along the FIFO because the data ripple through the open latches of
+an empty FIFO ahead of the requests, so they reach the later stages long before those
+stages close.
+
+One point costs the figures below. The block holds 970 MOSFETs and 2,509 capacitors, the bench
+adds stage 5 (169 MOSFETs) and the receiver and clients as behavioural sources, and the setup
+search's circuit holds 190 MOSFETs of its own.
+
++------------------------------------------+-------------------------------------------+
+| figure                                   | value                                     |
++==========================================+===========================================+
+| time points of the block's transient     | 465 to 570                                |
++------------------------------------------+-------------------------------------------+
+| wall time of one point, setup search     | 63 to 160 s, mean 91 s, with eight points |
+| included                                 | at once on 8 cores                        |
++------------------------------------------+-------------------------------------------+
+| all 64 points                            | 97 core-minutes (sum of the wall times),  |
+|                                          | 93 minutes of CPU for the whole run       |
++------------------------------------------+-------------------------------------------+
+| whole FIFO sign-off                      | 12 min 45 s on 8 cores                    |
++------------------------------------------+-------------------------------------------+
+
+A first trial that ran the setup search in the block's own circuit took 3 min 55 s for the
+tt_25C 1.2 V point, because every run of the search also simulated the block, against 64 s
+with the two circuits apart.
+
