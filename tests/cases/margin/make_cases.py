@@ -9,6 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[3] / "benches"))
+from margin import columns  # noqa: E402
+
 HERE = Path(__file__).resolve().parent
 
 BITS   = 8
@@ -58,15 +61,6 @@ LOG = {
     "setup_fall_ps": 50.0,
     "file":          "margin_wave.txt",
 }
-
-
-def columns():
-    names = ["g1", "g2"]
-    names += [f"c{client}_d{bit}" for client in (1, 2) for bit in range(BITS)]
-    for kind in ("rin", "rout", "aout", "en"):
-        names += [f"{kind}{stage}" for stage in range(1, STAGES + 1)]
-    names += [f"d{stage}_{bit}" for stage in range(1, STAGES + 1) for bit in range(BITS)]
-    return names
 
 
 # ===========================================================================
