@@ -51,7 +51,7 @@ Rhold e 0 1e12
 
 .func grow(cond, x, span) {1f * vdd / (span * tedge) * cond * max(0, min(1, (vdd - x) / (0.02 * vdd)))}
 
-* Start, twait after reset
+* Clients start ten tedge after reset
 Bstart 0 ev_start I = grow(hi(v(reset_b)), v(ev_start), 10)
 Xstart ev_start hold
 
