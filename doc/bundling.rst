@@ -447,3 +447,41 @@ A first trial that ran the setup search in the block's own circuit took 3 min 55
 tt_25C 1.2 V point, because every run of the search also simulated the block, against 64 s
 with the two circuits apart.
 
+--------------------------------
+9  Threshold of the 0.5 V Point
+--------------------------------
+
+The threshold bench (benches/threshold.sp with benches/threshold.py) sweeps Id against Vgs of
+one sg13_lv_nmos, W/L 1.00/0.13 um in a single finger, at Vds 50 mV and every corner of the
+sweep. The device is the test structure hoshake_vthn, drawn with the kit's own device PCells by
+scripts/test_structure.py, so that signoff checks its layout and simulates its extracted
+netlist. Both definitions are fixed: the maximum-transconductance threshold is the tangent at
+the peak of gm taken to Id = 0, less Vds/2, and the constant-current threshold is Vgs at
+100 nA x W/L. Each is computed by the deck and again by numpy on the saved sweep. The
+figures below come from `signoff run signoff/fifo.toml` on commit ba8e44f. Both computations
+agreed within 1e-10 mV at every corner.
+
++---------+---------------+---------------+-----------+------------------------------+
+| corner  | gm threshold  | cc threshold  | gm - cc   | 0.5 V                        |
++=========+===============+===============+===========+==============================+
+| tt_25C  | 0.548 V       | 0.453 V       | 94.4 mV   | 0.048 V below gm, 0.047 V    |
+|         |               |               |           | above cc                     |
++---------+---------------+---------------+-----------+------------------------------+
+| ss_125C | 0.536 V       | 0.447 V       | 88.4 mV   | between                      |
++---------+---------------+---------------+-----------+------------------------------+
+| ss_m40C | 0.648 V       | 0.550 V       | 97.2 mV   | below both                   |
++---------+---------------+---------------+-----------+------------------------------+
+| ff_m40C | 0.526 V       | 0.434 V       | 92.0 mV   | between                      |
++---------+---------------+---------------+-----------+------------------------------+
+| sf_m40C | 0.621 V       | 0.522 V       | 98.9 mV   | below both                   |
++---------+---------------+---------------+-----------+------------------------------+
+| fs_m40C | 0.560 V       | 0.464 V       | 96.0 mV   | between                      |
++---------+---------------+---------------+-----------+------------------------------+
+| sf_125C | 0.506 V       | 0.415 V       | 91.0 mV   | between                      |
++---------+---------------+---------------+-----------+------------------------------+
+| fs_125C | 0.441 V       | 0.351 V       | 90.6 mV   | above both                   |
++---------+---------------+---------------+-----------+------------------------------+
+
+At tt 25 C, 0.5 V lies within 0.15 V of both thresholds, so it is a near-threshold point.
+It lies below both at ss_m40C and sf_m40C.
+
