@@ -586,7 +586,7 @@ def test_cases_are_current(tmp_path):
     make_cases.make(tmp_path)
     made = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*") if path.is_file())
     kept = sorted(path.relative_to(CASES) for path in CASES.rglob("*")
-                  if path.is_file() and path.parent != CASES)
+                  if path.is_file() and path.parent != CASES and "__pycache__" not in path.parts)
     assert made == kept
     for name in made:
         assert filecmp.cmp(tmp_path / name, CASES / name, shallow=False), name
