@@ -353,10 +353,12 @@ point prints an error and no figure, which fails the point.
 
 At tt 1.2 V 25 C the search is compared with the kit's Liberty setup of dlhq_1 at the index
 point nearest its slews (D and GATE 18.6 ps), 102.7 ps for a rising and 46.5 ps for a falling
-D, within 25 %. Swapped edges miss by +94 % and -76 %. The rising edge agrees (90.2 ps, -12 %).
-The falling edge reads 25.1 ps, 46 % below the kit's figure, and stays a listed miss
-(tests/test_latch_setup.py). A push-out criterion would sit nearer the kit's figure. These
-figures are from the standalone deck benches/latch_setup.sp with the kit's schematic cells.
+D, within 25 %. Swapped edges miss by +92 % and -76 %. The rising edge agrees (89.4 ps, -13 %).
+The falling edge reads 24.9 ps, 47 % below the kit's figure, and stays a listed miss
+(tests/test_latch_setup.py). A scratch sweep of the D-to-Q push-out, with capacitors in place of
+the idle latches and not committed, put the kit's figures near the onset of push-out. These
+figures come from ngspice on the standalone deck benches/latch_setup.sp of commit ac3b4c7,
+with the kit's schematic cells.
 In the margin bench at tt_25C 1.2 V, with the cells as signoff extracts them, the search
 gives 91.3 ps and 19.9 ps.
 

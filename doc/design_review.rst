@@ -224,8 +224,8 @@ it was written. Each fix is written into the hoshake Bundling Margin Method.
 |     |          |                                          |                                          | orders. Its comparison with the    |
 |     |          |                                          |                                          | kit's Liberty at tt 1.2 V in       |
 |     |          |                                          |                                          | tests/test_latch_setup.py passes   |
-|     |          |                                          |                                          | for a rising D (-12 %) and misses  |
-|     |          |                                          |                                          | for a falling D (-46 %), a listed  |
+|     |          |                                          |                                          | for a rising D (-13 %) and misses  |
+|     |          |                                          |                                          | for a falling D (-47 %), a listed  |
 |     |          |                                          |                                          | miss (strict xfail).               |
 +-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
 | B7  | medium   | Neighbouring bits switch in opposite     | Partly fixed. The stall now ends in a    | The stall of the five-token        |

@@ -411,8 +411,8 @@ def test_index_point_used(kit_tables, nominal):
 @pytest.mark.parametrize("edge", [
     "rise",
     pytest.param("fall", marks=pytest.mark.xfail(strict=True, reason=(
-        "bench 25.1 ps against the kit's 46.5 ps at D 18.6 ps and GATE 18.6 ps (-46 %); "
-        "the bench's D slew is 18.4 ps and its GATE slew 41.6 ps"))),
+        "bench 24.9 ps against the kit's 46.5 ps at D 18.6 ps and GATE 18.6 ps (-47 %); "
+        "the bench's D slew is 19.0 ps and its GATE slew 44.3 ps"))),
 ])
 def test_against_liberty(kit_tables, nominal, edge):
     figure = both_figures(nominal)[edge]
