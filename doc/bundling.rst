@@ -45,9 +45,10 @@ output request. The ports of the block are listed below.
 
 The netlist writer takes the drawn hoshake cells from their extracted netlists, dlym4 and
 dlym8 from their hand schematics, and the kit cells as signoff extracts them from the kit's
-layout. signoff gives every bench that names a kit cell that extracted copy, and ngspice keeps
-the first definition of a subcircuit, so a netlist holding the kit's schematic SPICE would
-run its latches extracted and its gates not.
+layout. signoff gives a deck bench that names a kit cell that extracted copy, and ngspice keeps
+the first definition of a subcircuit, so in such a bench a netlist holding the kit's schematic
+SPICE would run its latches extracted and its gates not. With the extracted kit cells in the
+netlist, the block is the same circuit in every bench.
 
 The block has five hops, listed below. Each hop has a margin row at every corner and supply
 point. The exit hop is timed against a client stated in the bench: one more stage of the
