@@ -273,18 +273,18 @@ gives the NOR taps the inverse of A.
 | NOR2 NMOS, both           | 0.15 um  | cleared by the inverse of A, and by the     |
 |                           |          | tap's input                                 |
 +---------------------------+----------+---------------------------------------------+
-| inverse of A              | 0.74 um, | one inverter for every NOR tap              |
+| inverse of A              | 0.74 um, | one inverter that drives every NOR tap      |
 |                           | 1.12 um  |                                             |
 +---------------------------+----------+---------------------------------------------+
 
-The budget's 22 ps a tap is out of reach for this form of tap. In a scratch ngspice sweep of
-a chain of these taps alone (not committed), at tt 1.2 V 25 C a tap took 25 to 35 ps for the
-widths tried (NAND2 NMOS 0.74 to 2.0 um, NOR2 PMOS 1.5 to 4.0 um), and wider devices gained
-little because each tap also loads its neighbour. In the block, at tt 1.2 V 25 C, a dlym8 takes 295 to 311 ps from ROUT rising
-to the next RIN rising and 193 to 196 ps falling, which is 37 to 39 ps a tap. The
-controllers are slower than the budget's targets too: where it fires on RIN, hbctl takes
-143 to 149 ps from RIN to ROUT and 190 to 197 ps from RIN to EN falling, against 0.07 ns and
-0.09 ns. These figures come from the margin bench's tt_25C 1.2 V point of `signoff run
+The budget's 22 ps a tap was not reached with this form of tap. In a scratch ngspice sweep
+of a chain of these taps alone (not committed), at tt 1.2 V 25 C a tap took 25 to 35 ps for
+the widths tried (NAND2 NMOS 0.74 to 2.0 um, NOR2 PMOS 1.5 to 4.0 um), and wider devices
+gained little because each tap also loads its neighbour. In the block, at tt 1.2 V 25 C, a
+dlym8 takes 295 to 311 ps from ROUT rising to the next RIN rising and 193 to 196 ps falling,
+which is 37 to 39 ps a tap. The controllers are slower than the budget's targets too: where
+it fires on RIN, hbctl takes 143 to 149 ps from RIN to ROUT and 190 to 197 ps from RIN to EN
+falling, against 0.07 ns and 0.09 ns. These figures come from the margin bench's tt_25C 1.2 V point of `signoff run
 signoff/fifo.toml` on commit ba8e44f. The sizing of the next step starts from them.
 
 ---------
