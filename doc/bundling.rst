@@ -284,8 +284,9 @@ gained little because each tap also loads its neighbour. In the block, at tt 1.2
 dlym8 takes 295 to 311 ps from ROUT rising to the next RIN rising and 193 to 196 ps falling,
 which is 37 to 39 ps a tap. The controllers are slower than the budget's targets too: where
 it fires on RIN, hbctl takes 143 to 149 ps from RIN to ROUT and 190 to 197 ps from RIN to EN
-falling, against 0.07 ns and 0.09 ns. These figures come from the margin bench's tt_25C 1.2 V point of `signoff run
-signoff/fifo.toml` on commit ba8e44f. The sizing of the next step starts from them.
+falling, against 0.07 ns and 0.09 ns. These figures come from the margin bench's tt_25C
+1.2 V point of `signoff run signoff/fifo.toml` on commit ba8e44f. The sizing of the next
+step starts from them.
 
 ---------
 6  Report
