@@ -158,8 +158,8 @@ KIT_NETLISTS := $(KIT_CELLS:%=$(BUILD)/extracted/%.spice)
 fifo-netlist: $(FIFO_NETLIST)
 
 # Kit cells as signoff extracts them from the kit's layout: the copies that it
-# gives every bench that names a kit cell, and ngspice keeps the first
-# definition of a subcircuit, so the block must carry the same ones.
+# gives a deck bench that names a kit cell, and ngspice keeps the first
+# definition of a subcircuit, so the block carries the same ones.
 $(KIT_NETLISTS) &: signoff/central.toml
 	signoff extract signoff/central.toml $(KIT_CELLS) --out $(BUILD)/signoff/extract-kit
 
