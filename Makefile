@@ -28,7 +28,7 @@ TEST_GDS := $(TEST_CELLS:%=$(BUILD)/gds/%.gds)
 .PHONY: all setup geometry layout cell-views lef-update liberty liberty-update verilog \
         template test signoff clean
 
-all: setup layout liberty block fifo-netlist
+all: setup layout liberty block fifo-netlist test-netlist
 
 # ===========================================================================
 # Set-up
@@ -108,7 +108,7 @@ template:
 # Tests and sign-off
 # ===========================================================================
 
-test: setup layout block fifo-netlist
+test: setup layout block fifo-netlist test-netlist
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
@@ -150,12 +150,16 @@ clean:
 # ===========================================================================
 FIFO_VERILOG := block/fifo/hoshake_fifo.v
 FIFO_NETLIST := $(BUILD)/fifo/hoshake_fifo.spice
+FIFO_FRONT   := $(BUILD)/fifo/hoshake_fifo_front.spice
 DLYM         := $(foreach cell,hoshake_dlym4_1 hoshake_dlym8_1,cells/$(cell)/$(cell).spice)
-KIT_CELLS    := sg13g2_or2_1 sg13g2_a22oi_1 sg13g2_inv_1 sg13g2_dlhq_1
+KIT_CELLS    := sg13g2_a21o_1 sg13g2_a22oi_1 sg13g2_inv_1 sg13g2_dlhq_1 sg13g2_dlygate4sd1_1
 KIT_NETLISTS := $(KIT_CELLS:%=$(BUILD)/extracted/%.spice)
+TEST_VERILOG := block/test/hoshake_test.v
+TEST_NETLIST := $(BUILD)/test/hoshake_test.spice
 
-.PHONY: fifo-netlist
-fifo-netlist: $(FIFO_NETLIST)
+.PHONY: fifo-netlist test-netlist
+fifo-netlist: $(FIFO_NETLIST) $(FIFO_FRONT)
+test-netlist: $(TEST_NETLIST)
 
 # Kit cells as signoff extracts them from the kit's layout: the copies that it
 # gives a deck bench that names a kit cell, and ngspice keeps the first
@@ -166,6 +170,19 @@ $(KIT_NETLISTS) &: signoff/central.toml
 $(FIFO_NETLIST): $(FIFO_VERILOG) scripts/block_spice.py scripts/block_netlist.py \
                  $(NETLISTS) $(KIT_NETLISTS) $(DLYM)
 	$(PYTHON) scripts/block_spice.py $(FIFO_VERILOG) --cells $(NETLISTS) $(DLYM) $(KIT_NETLISTS) --out $@
+
+# Arbiter and the first two stages without stage 2's latches, for the
+# arbiter bench, whose 41 runs a point would take three times as long on the
+# whole block
+FRONT_INSTANCES := u_hold* u_mutex u_ack* u_req* u_select* u_match1 u_ctl1 u_stage1_* u_match2 u_ctl2
+$(FIFO_FRONT): $(FIFO_VERILOG) scripts/block_spice.py scripts/block_netlist.py \
+               $(NETLISTS) $(KIT_NETLISTS) $(DLYM)
+	$(PYTHON) scripts/block_spice.py $(FIFO_VERILOG) --cells $(NETLISTS) $(DLYM) $(KIT_NETLISTS) \
+	  --module hoshake_fifo_front --instances $(foreach pattern,$(FRONT_INSTANCES),'$(pattern)') --out $@
+
+$(TEST_NETLIST): $(TEST_VERILOG) scripts/block_spice.py scripts/block_netlist.py \
+                 $(NETLISTS) $(KIT_NETLISTS)
+	$(PYTHON) scripts/block_spice.py $(TEST_VERILOG) --cells $(NETLISTS) $(KIT_NETLISTS) --out $@
 
 # ===========================================================================
 # OpenSTA timing of the routed test block

@@ -28,7 +28,10 @@ def kit(monkeypatch):
 
 
 def case(name):
-    return (CASES / name).read_text()
+    """A recorded sta output, without the first line that says where it came from."""
+    origin, _, text = (CASES / name).read_text().partition("\n")
+    assert origin.startswith("# "), f"{name} does not say where it came from"
+    return text
 
 
 def parsed_rows(name):
@@ -49,26 +52,30 @@ def test_good_case():
 
     first = found[0]
     assert (first.hop, first.group, first.bit, first.edge) == ("entry", "G1", 0, "rise")
-    assert first.data_max == 0.183313 and first.data_min == 0.167038
-    assert first.setup == 0.105904 and first.hold == -0.096242
-    assert first.request_max == 0.464885 and first.request_min == 0.441169
-    assert first.slack_max == 0.041144 and first.slack_min == 0.574292
-    assert first.margin == pytest.approx(0.441169 / (0.183313 + 0.105904) - 1, rel=1e-12)
+    assert first.data_max == 0.178698 and first.data_min == 0.160515
+    assert first.setup == 0.106078 and first.hold == -0.096245
+    assert first.request_max == 0.467448 and first.request_min == 0.441604
+    assert first.slack_max == 0.028769 and first.slack_min == 0.570366
+    assert first.margin == pytest.approx(0.441604 / (0.178698 + 0.106078) - 1, rel=1e-12)
     assert first.request_start == "r2 v"
 
     fall = next(row for row in found if row.hop == "1to2" and row.bit == 3 and row.edge == "fall")
-    assert fall.data_max == 0.174955 and fall.setup == 0.038035
-    assert fall.request_min == 0.504162
+    assert fall.data_max == 0.175517 and fall.setup == 0.037519
+    assert fall.request_min == 0.517574
 
-    assert run.bounds[("u_stage2_3/D", "max")].slack == 0.091788
+    assert run.bounds[("u_stage2_3/D", "max")].slack == 0.151120
 
 
 def test_loop_cuts_leave_out_the_sdc_arcs():
     run = block_timing.parse(case("good.txt"))
-    assert len(run.disabled) == 11
+    assert len(run.disabled) == 16
+
+    # OpenSTA also cuts u_hold1 A2 to X for a loop, an arc that the SDC disables
+    held = [arc for arc in run.disabled if arc.instance == "u_hold1" and arc.source == "A2"]
+    assert [arc.reasons for arc in held] == [("constraint", "loop")] * 2
+
     cuts = [(arc.instance, arc.source, arc.sink, arc.when) for arc in block_timing.loop_cuts(run)]
     assert cuts == [
-        ("u_ack1", "P", "Q", "A"),
         ("u_ctl1", "AOUT", "AIN", "!RIN*RESET_B"),
         ("u_ctl1", "AOUT", "AIN", "RIN*RESET_B"),
         ("u_ctl1", "RIN", "AIN", "AOUT*RESET_B"),
@@ -83,8 +90,8 @@ def test_loop_cuts_leave_out_the_sdc_arcs():
     ("missing_row.txt",    "OpenSTA finds no path for request 1to2 RIN 3 min"),
     ("missing_bound.txt",  "OpenSTA finds no path for the min bound at u_stage2_1/D"),
     ("garbled_line.txt",   "unparsed sta line: data entry G2 1 rise max"),
-    ("warning_line.txt",   "sta printed: Warning: "),
-    ("error_line.txt",     "sta printed: Error: "),
+    ("warning_line.txt",   "sta printed: Warning 1648: "),
+    ("error_line.txt",     "sta printed: Error 431: "),
     ("zero_delay.txt",     "data 1to2 RIN 1 fall min has a delay of 0.000000 ns"),
     ("negative_delay.txt", "request entry G2 2 min has a delay of -0.000001 ns"),
     ("no_done.txt",        "ends before done"),
@@ -163,18 +170,17 @@ def test_worst_rows_keep_to_their_hop():
     assert block_timing.least_margin(rows, "entry").bit == 0
 
 
-def test_worst_row_first_and_last_in_the_report():
-    _, found = parsed_rows("good.txt")
-    assert (block_timing.greatest_data(found, "entry").group,
-            block_timing.greatest_data(found, "entry").bit) == ("G1", 0)
-    assert (block_timing.least_margin(found, "entry").group,
-            block_timing.least_margin(found, "entry").bit) == ("G1", 0)
-
-    _, found = parsed_rows("worst_last.txt")
-    assert (block_timing.greatest_data(found, "entry").group,
-            block_timing.greatest_data(found, "entry").bit) == ("G2", 3)
-    assert (block_timing.least_margin(found, "entry").group,
-            block_timing.least_margin(found, "entry").bit) == ("G2", 3)
+@pytest.mark.parametrize("name, worst", [
+    ("worst_first.txt", ("G1", 0)),
+    ("good.txt",        ("G1", 1)),
+    ("worst_last.txt",  ("G2", 3)),
+])
+def test_worst_row_anywhere_in_the_report(name, worst):
+    _, found = parsed_rows(name)
+    data = block_timing.greatest_data(found, "entry")
+    margin = block_timing.least_margin(found, "entry")
+    assert (data.group, data.bit) == worst
+    assert (margin.group, margin.bit) == worst
 
 
 @pytest.mark.parametrize("margin, mark", [(0.1001, "met"), (0.0999, "below")])
@@ -215,6 +221,11 @@ def main_fails(capsys, arguments, message):
     assert error.count("\n") == 1 and message in error, error
 
 
+def replay(name):
+    """Shell command that prints a recorded case as sta printed it."""
+    return f"tail -n +2 {CASES / name}"
+
+
 def fake_sta(tmp_path, body):
     tool = tmp_path / "sta"
     tool.write_text("#!/bin/sh\n" + body + "\n")
@@ -228,13 +239,13 @@ def test_sta_missing(tmp_path, capsys):
 
 
 def test_sta_crash(tmp_path, capsys):
-    tool = fake_sta(tmp_path, f"cat {CASES / 'good.txt'} | head -20\nkill -SEGV $$")
+    tool = fake_sta(tmp_path, f"{replay('good.txt')} | head -20\nkill -SEGV $$")
     main_fails(capsys, ["--sta", tool, "--no-spef", "--netlist", NETLIST, "--out", tmp_path],
                "sta exited -11")
 
 
 def test_sta_replay_of_a_warning(tmp_path, capsys):
-    tool = fake_sta(tmp_path, f"cat {CASES / 'warning_line.txt'}")
+    tool = fake_sta(tmp_path, replay("warning_line.txt"))
     main_fails(capsys, ["--sta", tool, "--no-spef", "--netlist", NETLIST, "--out", tmp_path],
                "sta printed: Warning")
 
@@ -252,10 +263,11 @@ def test_other_kit(tmp_path, capsys, monkeypatch):
 
 def test_garbled_sdc_fails(tmp_path, capsys):
     sdc = tmp_path / "garbled.sdc"
-    sdc.write_text(block_timing.SDC.read_text().replace("[get_cells u_hold2]",
-                                                        "[get_cells u_hold9]"))
+    text = block_timing.SDC.read_text()
+    assert "{u_hold1 u_hold2}" in text
+    sdc.write_text(text.replace("{u_hold1 u_hold2}", "{u_hold1 u_hold9}"))
     main_fails(capsys, ["--no-spef", "--netlist", NETLIST, "--sdc", sdc, "--out", tmp_path],
-               "sta ")
+               "instance 'u_hold9' not found")
 
 
 # ===========================================================================
@@ -277,6 +289,13 @@ def test_pre_layout_report(pre_layout):
     assert len(found) == 16
     text = (folder / "timing.txt").read_text()
     assert "none, pre-layout" in text and "block/test/hoshake_test.v" in text
+
+
+def test_pre_layout_loop_cuts_are_the_recorded_ones(pre_layout):
+    # hoshake Release 1 Test Block, section 4, lists these cuts, so a netlist
+    # that moves them fails here until the case and the document follow.
+    recorded = block_timing.loop_cuts(block_timing.parse(case("good.txt")))
+    assert block_timing.loop_cuts(pre_layout[0]) == recorded
 
 
 def test_report_is_valid_restructured_text(pre_layout):
@@ -355,10 +374,11 @@ def stage_arc(cell, related, output, edge):
 
 Stage = collections.namedtuple("Stage", "instance related output edge")
 
-# r2 falling hands the mutex over to client 1, the worst path through G1 that
+# r2 falling through u_hold2 B1 hands the mutex over to client 1 in OpenSTA's
+# view, with the hold's AIN arc disabled. It is the worst path through G1 that
 # OpenSTA reports before layout. Delays are summed from the grant on.
 ENTRY_REQUEST = (
-    Stage("u_hold2",  "A",   "X",  "fall"),
+    Stage("u_hold2",  "B1",  "X",  "fall"),
     Stage("u_mutex",  "R2",  "G1", "rise"),
     Stage("u_req_n",  "A1",  "Y",  "fall"),
     Stage("u_req",    "A",   "Y",  "rise"),

@@ -25,15 +25,19 @@ module hoshake_fifo (
   // Arbiter
   // -------------------------------------------------------------------------
 
-  // A client's mutex request is held by its acknowledge, so the grant falls
-  // only after the first stage has reset.
-  sg13g2_or2_1 u_hold1 (.A(r1), .B(a1), .X(m1));
-  sg13g2_or2_1 u_hold2 (.A(r2), .B(a2), .X(m2));
+  // A client's mutex request is held by the first stage's AIN under its own
+  // grant, so the request returns to zero once the stage has reset, and the
+  // acknowledge falls only after the grant. A client that answers at once
+  // therefore reaches the mutex only after its grant has fallen.
+  sg13g2_a21o_1 u_hold1 (.A1(ain1), .A2(g1), .B1(r1), .X(m1));
+  sg13g2_a21o_1 u_hold2 (.A1(ain1), .A2(g2), .B1(r2), .X(m2));
 
   hoshake_mutex2_1 u_mutex (.R1(m1), .R2(m2), .G1(g1), .G2(g2));
 
-  hoshake_ac2p_1 u_ack1 (.A(ain1), .P(g1), .Q(a1));
-  hoshake_ac2p_1 u_ack2 (.A(ain1), .P(g2), .Q(a2));
+  // Acknowledge rises with the first stage's AIN under the grant and falls
+  // with the grant
+  hoshake_ac2p_1 u_ack1 (.A(g1), .P(ain1), .Q(a1));
+  hoshake_ac2p_1 u_ack2 (.A(g2), .P(ain1), .Q(a2));
 
   // Request and data select. With both grants low the select is idle at
   // 8'h00, the value that the first latch passes between tokens.

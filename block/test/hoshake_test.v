@@ -23,18 +23,19 @@ module hoshake_test (
   // Arbiter
   // -------------------------------------------------------------------------
 
-  // A client's mutex request is held by its acknowledge, so the grant falls
-  // only after the first stage has reset and the other client's token can
-  // never follow on a request that has not returned to zero.
-  sg13g2_or2_1 u_hold1 (.A(r1), .B(a1), .X(m1));
-  sg13g2_or2_1 u_hold2 (.A(r2), .B(a2), .X(m2));
+  // A client's mutex request is held by the first stage's AIN under its own
+  // grant, so the request returns to zero once the stage has reset, and the
+  // acknowledge falls only after the grant. A client that answers at once
+  // therefore reaches the mutex only after its grant has fallen.
+  sg13g2_a21o_1 u_hold1 (.A1(ain1), .A2(g1), .B1(r1), .X(m1));
+  sg13g2_a21o_1 u_hold2 (.A1(ain1), .A2(g2), .B1(r2), .X(m2));
 
   hoshake_mutex2_1 u_mutex (.R1(m1), .R2(m2), .G1(g1), .G2(g2));
 
   // Acknowledge rises with the first stage's AIN under the grant and falls
-  // with AIN alone
-  hoshake_ac2p_1 u_ack1 (.A(ain1), .P(g1), .Q(a1));
-  hoshake_ac2p_1 u_ack2 (.A(ain1), .P(g2), .Q(a2));
+  // with the grant
+  hoshake_ac2p_1 u_ack1 (.A(g1), .P(ain1), .Q(a1));
+  hoshake_ac2p_1 u_ack2 (.A(g2), .P(ain1), .Q(a2));
 
   // Request and data select, idle at zero between grants
   sg13g2_a22oi_1 u_req_n (.A1(g1), .A2(r1), .B1(g2), .B2(r2), .Y(req_n));
