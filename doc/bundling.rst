@@ -43,6 +43,16 @@ output request. The ports of the block are listed below.
 | aout          | input     | acknowledge of the receiving client                           |
 +---------------+-----------+---------------------------------------------------------------+
 
+Each client's mutex request is its own request or stage 1's AIN under its own grant
+(sg13g2_a21o_1), and each acknowledge is an ac2p with the grant on A and stage 1's AIN on P.
+The acknowledge rises once stage 1 has taken the token. The mutex request falls once the
+client has lowered its request and stage 1 has returned to zero, and the acknowledge falls
+only after the grant. A client that raises its next request as soon as its acknowledge
+falls therefore meets a mutex whose request has returned to zero and whose grant has
+fallen, and the select and request gates see a grant only once the mutex has resolved
+(section 10). The clients must hold their requests low during reset, because a request
+held high keeps its grant, and its acknowledge then keeps the level that it powered up with.
+
 The netlist writer takes the drawn hoshake cells from their extracted netlists, dlym4 and
 dlym8 from their hand schematics, and the kit cells as signoff extracts them from the kit's
 layout. signoff gives a deck bench that names a kit cell that extracted copy, and ngspice keeps
@@ -163,8 +173,11 @@ The budget below, from the plan's figures, shows the entry path before this row 
 A data select that switches as the input of dlym4 rises leaves about zero margin where
 10 % is required. dlym4 is therefore sized from this row.
 
-The data select follows the four-phase grant, which falls between every two tokens, so the
-first latch's D returns to the select's idle value between tokens. The block's netlist
+The data select follows the grant, which falls between every two tokens because the mutex
+request of a client returns to zero before its acknowledge falls (section 1), so the first
+latch's D returns to the select's idle value between tokens. Besides the select and the
+request gate, the grant drives its acknowledge's A input and its hold's A2 input, and the
+entry row times them all from the grant's own 50 % crossing. The block's netlist
 states that idle value. The edges that the entry row expects at the first latch's D run
 from the idle value to the token's value, and only those edges are timed and captured
 there. A bit whose token value equals the idle value has no edge on the entry hop and is
@@ -368,7 +381,7 @@ gives 91.3 ps and 19.9 ps.
 8  First Runs
 -------------
 
-The figures of this section come from `signoff run signoff/fifo.toml` on commit ba8e44f, on the
+The figures of this section come from `signoff run signoff/fifo.toml` on commit 659b74c, on the
 generated netlist with the first dlym sizes of section 5, on 8 cores. Every one of the 64 points
 met the margin rows, the capture slack and every rule of section 2, with the direct switch of
 section 4 at hop 3 to 4 and at the exit. The least figures of each corner over its eight supply
@@ -377,21 +390,21 @@ points are listed below.
 +---------+-----------------------+-----------------------------+-----------------------+
 | corner  | least margin, entry   | least margin, other hops    | least capture slack   |
 +=========+=======================+=============================+=======================+
-| tt_25C  | 99.1 % at 0.7 V       | 122.2 % at 1.2 V, 1 to 2    | 275 ps at 1.2 V       |
+| tt_25C  | 97.8 % at 0.8 V       | 119.5 % at 1.2 V, 1 to 2    | 275 ps at 1.2 V       |
 +---------+-----------------------+-----------------------------+-----------------------+
-| ss_125C | 99.0 % at 0.7 V       | 119.6 % at 1.2 V, 1 to 2    | 348 ps at 1.2 V       |
+| ss_125C | 97.2 % at 0.7 V       | 118.3 % at 1.2 V, 1 to 2    | 347 ps at 1.2 V       |
 +---------+-----------------------+-----------------------------+-----------------------+
-| ss_m40C | 83.3 % at 0.5 V       | 118.8 % at 1.2 V, 2 to 3    | 327 ps at 1.2 V       |
+| ss_m40C | 81.6 % at 0.6 V       | 116.8 % at 1.2 V, 1 to 2    | 316 ps at 1.2 V       |
 +---------+-----------------------+-----------------------------+-----------------------+
-| ff_m40C | 102.1 % at 0.7 V      | 133.8 % at 1.0 V, 1 to 2    | 228 ps at 1.2 V       |
+| ff_m40C | 101.3 % at 0.7 V      | 133.6 % at 1.2 V, 1 to 2    | 226 ps at 1.2 V       |
 +---------+-----------------------+-----------------------------+-----------------------+
-| sf_m40C | 105.1 % at 0.8 V      | 132.2 % at 1.2 V, 1 to 2    | 274 ps at 1.2 V       |
+| sf_m40C | 103.2 % at 1.1 V      | 131.6 % at 1.2 V, 1 to 2    | 277 ps at 1.2 V       |
 +---------+-----------------------+-----------------------------+-----------------------+
-| fs_m40C | 60.7 % at 0.5 V       | 82.8 % at 0.5 V, exit       | 269 ps at 1.2 V       |
+| fs_m40C | 59.3 % at 0.5 V       | 80.7 % at 0.5 V, 1 to 2     | 268 ps at 1.2 V       |
 +---------+-----------------------+-----------------------------+-----------------------+
-| sf_125C | 111.6 % at 1.0 V      | 134.0 % at 1.1 V, 1 to 2    | 295 ps at 1.2 V       |
+| sf_125C | 109.6 % at 1.0 V      | 133.9 % at 1.2 V, 1 to 2    | 291 ps at 1.2 V       |
 +---------+-----------------------+-----------------------------+-----------------------+
-| fs_125C | 92.6 % at 0.5 V       | 114.6 % at 0.5 V, 1 to 2    | 290 ps at 1.2 V       |
+| fs_125C | 90.7 % at 0.5 V       | 115.4 % at 0.5 V, 1 to 2    | 287 ps at 1.2 V       |
 +---------+-----------------------+-----------------------------+-----------------------+
 
 The entry is the worst hop at every point, and every margin lies far above the catch bound
@@ -404,25 +417,25 @@ setup search gave 91.3 ps for a rising and 19.9 ps for a falling D at the first 
 | point    | hop      | token, bit,  | request    | datapath   | margin    | capture slack  |
 |          |          | edge         |            |            |           |                |
 +==========+==========+==============+============+============+===========+================+
-| tt_25C   | entry    | 1, 0, rise   | 559 ps     | 271 ps     | 106.7 %   | 289 ps         |
+| tt_25C   | entry    | 1, 0, rise   | 559 ps     | 276 ps     | 102.8 %   | 283 ps         |
 |          +----------+--------------+------------+------------+-----------+----------------+
-| 1.2 V    | 1 to 2   | 3, 0, rise   | 644 ps     | 290 ps     | 122.2 %   | 537 ps         |
+| 1.2 V    | 1 to 2   | 3, 0, rise   | 644 ps     | 293 ps     | 119.5 %   | 521 ps         |
 |          +----------+--------------+------------+------------+-----------+----------------+
-|          | 2 to 3   | 4, 1, rise   | 646 ps     | 289 ps     | 123.4 %   | 788 ps         |
+|          | 2 to 3   | 1, 0, rise   | 653 ps     | 290 ps     | 125.1 %   | 806 ps         |
 |          +----------+--------------+------------+------------+-----------+----------------+
-|          | 3 to 4   | 1, 0, rise   | 648 ps     | 287 ps     | 125.4 %   | 1064 ps        |
+|          | 3 to 4   | 3, 0, rise   | 643 ps     | 288 ps     | 123.4 %   | 1032 ps        |
 |          +----------+--------------+------------+------------+-----------+----------------+
-|          | exit     | 3, 0, rise   | 649 ps     | 285 ps     | 127.4 %   | 1313 ps        |
+|          | exit     | 1, 0, rise   | 655 ps     | 290 ps     | 126.1 %   | 1331 ps        |
 +----------+----------+--------------+------------+------------+-----------+----------------+
-| ss_m40C  | entry    | 1, 0, rise   | 327.2 ns   | 178.5 ns   | 83.3 %    | 148.7 ns       |
+| ss_m40C  | entry    | 5, 0, rise   | 319.4 ns   | 172.3 ns   | 85.3 %    | 147.0 ns       |
 |          +----------+--------------+------------+------------+-----------+----------------+
-| 0.5 V    | 1 to 2   | 4, 1, rise   | 400.6 ns   | 153.5 ns   | 160.9 %   | 323.8 ns       |
+| 0.5 V    | 1 to 2   | 3, 0, rise   | 396.1 ns   | 152.3 ns   | 160.1 %   | 319.6 ns       |
 |          +----------+--------------+------------+------------+-----------+----------------+
-|          | 2 to 3   | 3, 0, rise   | 395.2 ns   | 147.9 ns   | 167.3 %   | 500.4 ns       |
+|          | 2 to 3   | 3, 0, rise   | 397.3 ns   | 151.4 ns   | 162.3 %   | 491.1 ns       |
 |          +----------+--------------+------------+------------+-----------+----------------+
-|          | 3 to 4   | 3, 0, rise   | 396.5 ns   | 148.0 ns   | 167.9 %   | 674.8 ns       |
+|          | 3 to 4   | 3, 0, rise   | 397.3 ns   | 152.9 ns   | 159.8 %   | 661.3 ns       |
 |          +----------+--------------+------------+------------+-----------+----------------+
-|          | exit     | 3, 0, rise   | 402.1 ns   | 159.0 ns   | 152.9 %   | 841.6 ns       |
+|          | exit     | 5, 0, rise   | 419.0 ns   | 158.9 ns   | 163.7 %   | 512.8 ns       |
 +----------+----------+--------------+------------+------------+-----------+----------------+
 
 The capture slack grows along the FIFO because the data ripple through the open latches of
@@ -436,15 +449,10 @@ search's circuit holds 190 MOSFETs of its own.
 +------------------------------------------+-------------------------------------------+
 | figure                                   | value                                     |
 +==========================================+===========================================+
-| time points of the block's transient     | 465 to 570                                |
+| time points of the block's transient     | 472 to 570                                |
 +------------------------------------------+-------------------------------------------+
-| wall time of one point, setup search     | 63 to 160 s, mean 91 s, with eight points |
-| included                                 | at once on 8 cores                        |
-+------------------------------------------+-------------------------------------------+
-| all 64 points                            | 97 core-minutes (sum of the wall times),  |
-|                                          | 93 minutes of CPU for the whole run       |
-+------------------------------------------+-------------------------------------------+
-| whole FIFO sign-off                      | 12 min 45 s on 8 cores                    |
+| whole FIFO sign-off, with the arbiter    | 1241 s on 8 cores (the FIFO sign-off      |
+| bench of section 10                      | stage of .ci/run)                         |
 +------------------------------------------+-------------------------------------------+
 
 A first trial that ran the setup search in the block's own circuit took 3 min 55 s for the
@@ -489,3 +497,96 @@ agreed within 1e-10 mV at every corner.
 At tt 25 C, 0.5 V lies within 0.15 V of both thresholds, so it is a near-threshold point.
 It lies below both at ss_m40C and sf_m40C.
 
+
+---------------------------
+10  Arbiter Response Sweep
+---------------------------
+
+The arbiter bench (benches/arbiter.inc, with benches/arbiter_fifo.sp and
+benches/arbiter_test.sp for the two blocks, run by benches/arbiter_run.py and reported by
+benches/arbiter.py) puts the arbiter of each block behind two free-running clients. Each
+client raises its request a fixed response after its acknowledge falls and lowers it the
+same response after the acknowledge rises, so while one client holds the arbiter the other
+waits with its request high. Client 1 holds 0x4D and client 2 0xB2 (0xD and 0x2 in the test
+block), so every bit tells the clients apart. The receiver acknowledges the request that
+leaves the circuit 1.5 gate delays after it, each acknowledge carries 5 fF, and client 2
+starts two gate delays after client 1.
+
+At each point one ngspice process measures the kit inverter's delay at fanout 3 (the gate
+delay, as in the mutex bench) and then runs 41 transients of 140 gate delays, one for each
+response from 1.5 to 3.5 gate delays in steps of 0.05, with steps of at most half a gate
+delay. The clients and the receiver are timers in the bench that count gate delays, so a
+response is measured from the acknowledge's 50 % crossing to the request's. A transient
+that ngspice stops with a time step too small is run once more with steps of at most an
+eighth of a gate delay, and the report names it.
+
+The FIFO block is simulated from a netlist of its arbiter, stage 1, and stage 2's matched
+delay and controller, which scripts/block_spice.py writes from the block's Verilog
+(`make fifo-netlist`), because the 41 runs of a point take three times as long on the
+whole block. Stage 2's AOUT is the receiver there. The test block is simulated from its
+whole generated netlist (`make test-netlist`). A run fails on any of the conditions below.
+
++----------------------------------------------+---------------------------------------------+
+| condition                                    | read at                                     |
++==============================================+=============================================+
+| the word that stage 1 holds is not the word  | stage 1's Q at its EN's next rise, after    |
+| of the client whose acknowledge follows, or  | each EN fall                                |
+| a bit lies more than 10 % of the supply from |                                             |
+| its rail                                     |                                             |
++----------------------------------------------+---------------------------------------------+
+| an acknowledge rises with no token taken     | every acknowledge                           |
+| since the last one, or a token that is not   |                                             |
+| the window's last is never acknowledged      |                                             |
++----------------------------------------------+---------------------------------------------+
+| a client's grant stays above half the supply | between two acknowledges of one client      |
+| while the other client requests              |                                             |
++----------------------------------------------+---------------------------------------------+
+| both grants are above half the supply        | every time point                            |
++----------------------------------------------+---------------------------------------------+
+| fewer than three tokens are acknowledged, or | the whole window                            |
+| a client has none                            |                                             |
++----------------------------------------------+---------------------------------------------+
+
+A point gives no figure when a run is missing or incomplete, when a transient stops short
+after its second attempt, or when a response lies more than 0.5 gate delays from its plan.
+Because the simulator steps over the acknowledge's edge in up to half a gate delay, the
+responses as simulated lie up to 0.313 gate delays from their plan, which is a pending row.
+
+The rows arbiter_fifo and arbiter_test (tt_25C 1.2 V), arbiter_fifo_slow and
+arbiter_test_slow (ss_125C 1.08 V) and arbiter_fifo_0p5V and arbiter_test_0p5V (0.5 V at
+every corner) of signoff/fifo.toml hold the number of failing responses at zero. The
+results of `signoff run signoff/fifo.toml` on commit 659b74c are listed below, with the
+least token count of a run and the greatest distance of a simulated response from its plan,
+in gate delays, and with the number of runs made again with shorter steps.
+
++----------------+------------+---------------------------------------------+---------------------------------------------------+
+| point          | gate delay | FIFO: failing, least tokens, response error | test block: failing, least tokens, response error |
++================+============+=============================================+===================================================+
+| tt_25C 1.2 V   | 50.7 ps    | 0, 4, 0.30                                  | 0, 4, 0.29                                        |
++----------------+------------+---------------------------------------------+---------------------------------------------------+
+| ss_125C 1.08 V | 80.3 ps    | 0, 4, 0.27                                  | 0, 4, 0.29                                        |
++----------------+------------+---------------------------------------------+---------------------------------------------------+
+| tt_25C 0.5 V   | 1.90 ns    | 0, 4, 0.30                                  | 0, 4, 0.30                                        |
++----------------+------------+---------------------------------------------+---------------------------------------------------+
+| ss_125C 0.5 V  | 1.83 ns    | 0, 4, 0.31                                  | 0, 4, 0.30                                        |
++----------------+------------+---------------------------------------------+---------------------------------------------------+
+| ss_m40C 0.5 V  | 27.60 ns   | 0, 3, 0.29, 1 again                         | 0, 4, 0.30                                        |
++----------------+------------+---------------------------------------------+---------------------------------------------------+
+| ff_m40C 0.5 V  | 1.29 ns    | 0, 4, 0.30                                  | 0, 4, 0.28                                        |
++----------------+------------+---------------------------------------------+---------------------------------------------------+
+| sf_m40C 0.5 V  | 6.23 ns    | 0, 4, 0.29                                  | 0, 4, 0.24                                        |
++----------------+------------+---------------------------------------------+---------------------------------------------------+
+| fs_m40C 0.5 V  | 5.28 ns    | 0, 3, 0.30                                  | 0, 4, 0.31                                        |
++----------------+------------+---------------------------------------------+---------------------------------------------------+
+| sf_125C 0.5 V  | 831.9 ps   | 0, 4, 0.26                                  | 0, 4, 0.24                                        |
++----------------+------------+---------------------------------------------+---------------------------------------------------+
+| fs_125C 0.5 V  | 774.7 ps   | 0, 4, 0.31                                  | 0, 4, 0.29                                        |
++----------------+------------+---------------------------------------------+---------------------------------------------------+
+
+The FIFO sign-off's fault arbiter_hold_by_acknowledge puts back a hold by the acknowledge,
+with the acknowledge falling on AIN, in the FIFO block, and the row arbiter_fifo must fail
+on it. In the same run it failed 20 of the 41 responses at tt_25C 1.2 V. From 1.50 to 2.05
+gate delays client 1 took all five tokens and client 2 none. From 2.10 to 2.45 gate delays
+stage 1 captured 14 wrong words (13 times the idle 0x00, once client 1's 0x4D on client 2's
+acknowledge), and at four of these responses a grant also stayed up between tokens. From
+2.50 gate delays on, the clients alternated correctly.

@@ -405,8 +405,30 @@ The same review recomputed the catch bound of hoshake Architecture, section 5.3,
 1.1 / (1 - 0.53/16) - 1 = 13.8 % rather than 13.6 %. The hoshake Bundling Margin Method,
 section 5, uses 13.8 %.
 
+-----------------------------
+6  Review of the Arbiter Hold
+-----------------------------
+
+The arbiter of both blocks holds each client's mutex request by stage 1's AIN under the
+client's own grant, and its acknowledge falls with the grant (hoshake Bundling Margin
+Method, section 1). The change was worked through against the Statement of Work with
+free-running clients at responses from 0.5 to 2 gate delays, tied requests, client data
+that changes after the acknowledge, and a supply ramp with a request held through reset,
+on the FIFO's front netlist at tt 1.2 V, ff 1.2 V -40 C and at ss, fs and sf 0.5 V -40 C.
+No fault could be shown. Routed wire loads, the 125 C corners and the whole blocks were not
+tried. The finding that led to the change is listed below.
+
++-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
+| id  | severity | failing case                             | fix                                      | covered by                         |
++=====+==========+==========================================+==========================================+====================================+
+| R23 | high     | A client answering within 2.4 gate       | Hold by AIN and grant, and the           | The arbiter rows of the FIFO       |
+|     |          | delays of its acknowledge falling        | acknowledge falls with the grant.        | sign-off.                          |
+|     |          | re-raised the mutex request before the   |                                          |                                    |
+|     |          | grant fell: starvation or wrong words.   |                                          |                                    |
++-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
+
 ----------------
-6  Later Changes
+7  Later Changes
 ----------------
 
 Every later change to the architecture gets the same review before design work on it
