@@ -164,7 +164,8 @@ def responses(wave, half, client):
 
 
 def judge_run(wave, plan, supply, planned, name):
-    """Failures of one run, its token count a client and its response error."""
+    """Failures of one run as (kind, text), its token count a client and its
+    response error."""
     half = supply / 2
     time = wave["time"]
     words, bits = plan["words"], plan["bits"]
@@ -192,8 +193,8 @@ def judge_run(wave, plan, supply, planned, name):
     for at, client in acks:
         taken = closes[closes < at]
         if not len(taken) or taken[-1] == last_close:
-            failures.append(f"a{client} rises at {at / plan['gate']:.1f} gate delays "
-                            f"with no token taken since the last acknowledge")
+            failures.append(("token", f"a{client} rises at {at / plan['gate']:.1f} gate delays "
+                                      f"with no token taken since the last acknowledge"))
             continue
         last_close = taken[-1]
         later = opens[opens > last_close]
@@ -205,14 +206,14 @@ def judge_run(wave, plan, supply, planned, name):
             captured |= (level > 0.5) << bit
         tokens[client] += 1
         if captured != words[client - 1] or not clean:
-            failures.append(f"token at {last_close / plan['gate']:.1f} gate delays "
-                            f"acknowledged to client {client} holds 0x{captured:0{(bits + 3) // 4}x}"
-                            f"{'' if clean else ' (not at a rail)'}, client {client}'s word is "
-                            f"0x{words[client - 1]:0{(bits + 3) // 4}x}")
+            failures.append(("wrong", f"token at {last_close / plan['gate']:.1f} gate delays "
+                                      f"acknowledged to client {client} holds 0x{captured:0{(bits + 3) // 4}x}"
+                                      f"{'' if clean else ' (not at a rail)'}, client {client}'s word is "
+                                      f"0x{words[client - 1]:0{(bits + 3) // 4}x}"))
     for left, right in zip(closes[:-1], closes[1:]):
         if not any(left < at < right for at, _ in acks):
-            failures.append(f"token at {left / plan['gate']:.1f} gate delays is never "
-                            f"acknowledged")
+            failures.append(("token", f"token at {left / plan['gate']:.1f} gate delays is never "
+                                      f"acknowledged"))
 
     # A client's grant falls between two of its tokens while the other requests
     for client, other in ((1, 2), (2, 1)):
@@ -220,20 +221,20 @@ def judge_run(wave, plan, supply, planned, name):
         for left, right in zip(own[:-1], own[1:]):
             inside = (time >= left) & (time <= right)
             if np.max(wave[f"req{other}"][inside]) > half and np.min(wave[f"g{client}"][inside]) > half:
-                failures.append(f"g{client} stays up from {left / plan['gate']:.1f} to "
-                                f"{right / plan['gate']:.1f} gate delays while client {other} "
-                                f"requests")
+                failures.append(("held", f"g{client} stays up from {left / plan['gate']:.1f} to "
+                                         f"{right / plan['gate']:.1f} gate delays while client {other} "
+                                         f"requests"))
 
     # Both grants above half the supply
     both = (wave["g1"] > half) & (wave["g2"] > half)
     if np.any(both):
         first = time[np.argmax(both)]
-        failures.append(f"both grants above half the supply from {first / plan['gate']:.1f} "
-                        f"gate delays")
+        failures.append(("both", f"both grants above half the supply from {first / plan['gate']:.1f} "
+                                 f"gate delays"))
 
     if sum(tokens.values()) < LEAST_TOKENS or min(tokens.values()) < 1:
-        failures.append(f"tokens {tokens[1]} and {tokens[2]}, at least {LEAST_TOKENS} "
-                        f"with both clients served expected")
+        failures.append(("token", f"tokens {tokens[1]} and {tokens[2]}, at least {LEAST_TOKENS} "
+                                  f"with both clients served expected"))
     return failures, tokens, error
 
 
@@ -246,7 +247,7 @@ def evaluate(folder):
     lines = [f"arbiter of the {plan['block']} block, gate delay {plan['gate'] * 1e12:.2f} ps, "
              f"window {plan['window']:g} gate delays, supply {supply:g} V"]
     failed, least, worst_error = 0, None, 0.0
-    counts = {"wrong": 0, "held": 0, "both": 0}
+    counts = {"wrong": 0, "held": 0, "both": 0, "token": 0}
     for response, name, points in runs:
         wave = read_wave(os.path.join(folder, name), plan["bits"], points)
         failures, tokens, error = judge_run(wave, plan, supply, response / 20, name)
@@ -256,14 +257,13 @@ def evaluate(folder):
                                f"{error:.3f} gate delays away from its plan")
         fewest = sum(tokens.values())
         least = fewest if least is None else min(least, fewest)
-        counts["wrong"] += sum("acknowledged to client" in failure for failure in failures)
-        counts["held"] += sum("stays up" in failure for failure in failures)
-        counts["both"] += sum("both grants" in failure for failure in failures)
+        for kind, _ in failures:
+            counts[kind] += 1
         state = "fails" if failures else "passes"
         again = ", run again with shorter steps" if response in retries else ""
         lines.append(f"response {response / 20:.2f} gate delays: {state}, tokens "
                      f"{tokens[1]} and {tokens[2]}{again}")
-        lines += [f"  {failure}" for failure in failures]
+        lines += [f"  {text}" for _, text in failures]
         failed += bool(failures)
 
     figures = [("failed_responses", failed), ("responses", len(runs)),
