@@ -124,7 +124,7 @@ The present sizes are listed below. Every device is sg13_lv_nmos or sg13_lv_pmos
 The first layouts (0.50 um stacks and a 0.64 / 0.96 um inverter) rose 1.32 to 1.52 times
 slower than the composites. In c2r the late input A sits in the middle of the stack, while
 the composite's sg13g2_nand3_1 has it next to the output, so the stack and the shared
-foot were widened until a_rise came below the composite at every point.
+foot were widened until a_rise came below the composite at each point of section 4.
 
 ac2p is the harder cell at 0.5 V. Its composite sg13g2_o21ai_1 uses 0.15 um devices, and
 at 0.5 V -40 C on tt an sg13_lv_nmos of 0.15 um carries about 1.55 times the current of
@@ -147,10 +147,12 @@ AN poly contact above the RIN track.
 4  Results
 ==========
 
-The figures below come from `signoff run signoff/central.toml` on the extracted cells. The
-ac2p figures are from a CI run on a clean clone of commit c0354b6, and the c2r figures
-from a run on commit 096eb8d, after its pins were redrawn with Via1 landings. Each entry
-gives the cell's delay, the composite's delay (both in ps) and their ratio.
+The figures below come from `signoff run signoff/central.toml` on the extracted cells, at
+the two Liberty corners and at tt and ss 0.5 V -40 C. At fs 0.5 V -40 C the B-falling edge
+of hoshake_c2r_1 and the RIN-falling-to-EN edge of hoshake_hbctl_1 are slower than their
+composites. The ac2p figures are from a CI run on a clean clone of commit c0354b6, and the
+c2r figures from a run on commit 096eb8d, after its pins were redrawn with Via1 landings.
+Each entry gives the cell's delay, the composite's delay (both in ps) and their ratio.
 
 +------------+-----------------------+-----------------------+-----------------------+-----------------------+
 | c2r arc    | tt 1.2 V 25 C         | ss 1.08 V 125 C       | tt 0.5 V -40 C        | ss 0.5 V -40 C        |

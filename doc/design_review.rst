@@ -435,3 +435,11 @@ Every later change to the architecture gets the same review before design work o
 starts, and its findings are added here under new ids with the same columns. A finding with
 no fix keeps its row with the reason. When a pending part lands, its rows name the test or
 run that now covers them, and the matching rows leave the pending list.
+
++-----+----------+------------------------------------------+------------------------------------------+------------------------------------+
+| id  | severity | failing case                             | fix                                      | covered by                         |
++=====+==========+==========================================+==========================================+====================================+
+| R24 | low      | README, section 3, read as holding the   | README and the comparison document name  | No limit is set.                   |
+|     |          | composite comparison at every 0.5 V -40  | tt, ss and both fs edges.                |                                    |
+|     |          | C corner; two fs edges are slower.       |                                          |                                    |
++-----+----------+------------------------------------------+------------------------------------------+------------------------------------+

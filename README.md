@@ -53,9 +53,10 @@ among them.
 The four central cells are listed below. All use sg13_lv_nmos and sg13_lv_pmos at the
 0.13 um minimum length, with static complementary stages and no keepers. The C-elements
 and the controller are sized so that no output edge is slower than the kit composite of
-the same function at 23.4 fF, at both Liberty corners and at 0.5 V -40 C
-(doc/comparison.rst). The mutex is held to the contention rows from 1.2 V to 0.5 V at
--40, 25 and 125 C (doc/mutex.rst).
+the same function at 23.4 fF, at both Liberty corners and at tt and ss 0.5 V -40 C
+(doc/comparison.rst). At fs 0.5 V -40 C the B-falling edge of hoshake_c2r_1 and the
+RIN-falling-to-EN edge of hoshake_hbctl_1 are slower than their composites. The mutex is
+held to the contention rows from 1.2 V to 0.5 V at -40, 25 and 125 C (doc/mutex.rst).
 
 | cell | function | pins | size |
 |---|---|---|---|
